@@ -1,0 +1,41 @@
+* Orceq reference and common-mode generator
+
+.subckt bias ib1 ib2 ib3 ib4 ib5 ib6 vcm pd pdb vdd vss
+
+* beta multiplier core
+xm1 vbn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u   $ unit device, moderate inversion at 20 uA
+xm2 vbp vbn ns vss sg13_lv_nmos w=16u l=0.5u ng=8 as=1.53p ad=1.36p ps=20.5u pd=18.7u    $ K = 4 against xm1
+xrs ns vss vss rppd w=1u l=17u                                                           $ sets 20 uA, gm tracks 1/R of the rppd banks
+xm3 vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u    $ mirror, gm/ID about 8
+xm4 vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+
+* start-up
+xsu1 stx pd vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.05p ad=0.05p ps=1u pd=1u              $ weak pull-up, about 0.3 uA
+xsu2 stx vbn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ wins once the core runs
+xsu3 vbp stx vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ kicks the PMOS gate low
+xsu4 stx pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* power-down clamps
+xpd1 vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd2 vbn pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* current outputs, 20 uA each
+xo1 ib1 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xo2 ib2 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xo3 ib3 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xo4 ib4 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xo5 ib5 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xo6 ib6 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+
+* common-mode generator
+* Stays on in power-down, so the held nodes and the active loop share one voltage.
+xrv1 vdd vcm vss rhigh w=0.5u l=260u                                                     $ trickle of about 1 uA
+xmv vcm vcm vs vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u   $ narrow, so its Vgs follows the corner; body effect from vs
+xrv2 vs vss vss rhigh w=0.5u l=95u                                                        $ stands for the tail headroom
+xcv vcm vss cap_cmim w=30u l=30u                                                         $ 1.4 pF, holds vcm against kickback
+
+* wire loads
+cw1 vbp vss 20f
+cw2 vcm vss 30f
+
+.ends bias
