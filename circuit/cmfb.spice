@@ -1,0 +1,30 @@
+* Orceq common-mode feedback
+
+.subckt cmfb outp outn vcm cmc ib pd pdb vdd vss
+
+* output sensing
+xrsp outp cs vss rhigh w=1u l=28u b=0  $ 40 kOhm, 10x the feedback network
+xrsn outn cs vss rhigh w=1u l=28u b=0  $ 40 kOhm, 10x the feedback network
+xcsp outp cs cap_cmim w=4.5u l=4.5u    $ 30 fF, cancels the sense pole
+xcsn outn cs cap_cmim w=4.5u l=4.5u    $ 30 fF, cancels the sense pole
+
+* bias diode and tail
+xmb1 ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ gm/ID 13, 5 A/m
+xm0 tail ib vss vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=17.36u ps=34.72u  $ 80 uA, 4 x diode
+
+* error amplifier
+xm1 cmc cs tail vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u   $ gm/ID 15, 7 A/m
+xm2 ref vcm tail vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ gm/ID 15, 7 A/m
+xm3 cmc cmc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    $ gm/ID 10, 10 A/m, mirrors into the op-amp loads
+xm4 ref ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    $ balances xm3
+
+* power-down
+xmpd1 ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpd2 cmc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpd3 ref pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* wire loads
+cwcs cs vss 2f
+cwcmc cmc vss 5f
+
+.ends cmfb

@@ -1,0 +1,1 @@
+"""Orceq bench measurements, stimulus and cable fit."""

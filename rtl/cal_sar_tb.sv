@@ -1,0 +1,472 @@
+// Calibration logic testbench
+
+`timescale 1ps / 10fs
+
+module cal_sar_tb;
+
+    localparam realtime PERIOD = 8000.0;
+    localparam realtime GATE_DELAY = 20.0;
+    localparam realtime COMPARE_DELAY = 600.0;
+    localparam realtime COMPARE_RESET_DELAY = 200.0;
+    localparam real C_UNIT = 0.028;         // code step against the fixed capacitor
+    localparam real TARGET = 1.3;           // code 0 at +30 %, near code 31 at -30 %
+    localparam int WAIT_EDGES = 40;
+    localparam int DONE_EDGE = 60;
+    localparam int RUN_LIMIT = 400;
+    localparam int BENCH_LIMIT = 200000;
+
+    logic       clk_source = 1'b0;
+    logic       clk;
+    logic       rst_n;
+    logic       pd = 1'b1;
+    logic       cmp = 1'b0;
+    logic [4:0] code;
+    logic       cal_done;
+    logic       rep_rst;
+    logic       rep_chg;
+    logic       cmp_clk;
+
+    logic       gate_enabled = 1'b1;
+    logic       reset_seen = 1'b0;
+    logic       hold_check = 1'b0;
+    logic       charged = 1'b0;
+    logic [4:0] trial_code;
+    real        spread = 0.0;
+    realtime    edge_time = 0.0;
+    realtime    charge_start = 0.0;
+    realtime    pd_rise_time = 0.0;
+    realtime    done_time = 0.0;
+    int         edges = 0;
+    int         failures = 0;
+    int         unknown_outputs = 0;
+    int         runs = 0;
+    int         seed = 20251;
+
+    cal_sar dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .pd(pd),
+        .cmp(cmp),
+        .code(code),
+        .cal_done(cal_done),
+        .rep_rst(rep_rst),
+        .rep_chg(rep_chg),
+        .cmp_clk(cmp_clk)
+    );
+
+    // Clock source and gate
+    // The macro's NAND2 inverts the clock, and a pd rise while the source is high
+    // gives the logic one extra rising edge, which the bench keeps.
+    always #(PERIOD / 2.0) clk_source = ~clk_source;
+
+    assign #(GATE_DELAY) clk = ~(clk_source & (~gate_enabled | ~(pd | cal_done)));
+
+    // Replica capacitance
+    function automatic real capacitance(input real code_value);
+        return 1.0 + C_UNIT * code_value;
+    endfunction
+
+    function automatic real needed_capacitance(input real rc_spread);
+        return TARGET / (1.0 + rc_spread);
+    endfunction
+
+    // Nearest code by exhaustive search
+    function automatic int nearest_code(input real rc_spread);
+        real error;
+        real best_error;
+        int  best;
+        best = 0;
+        best_error = 1.0e9;
+        for (int n = 0; n < 32; n++) begin
+            error = capacitance(n) - needed_capacitance(rc_spread);
+            if (error < 0.0)
+                error = -error;
+            if (error < best_error) begin
+                best_error = error;
+                best = n;
+            end
+        end
+        return best;
+    endfunction
+
+    // Truncated code for comparison
+    function automatic int truncated_code(input real rc_spread);
+        int best;
+        best = 0;
+        for (int n = 0; n < 32; n++)
+            if (capacitance(n) <= needed_capacitance(rc_spread))
+                best = n;
+        return best;
+    endfunction
+
+    task automatic fail(input string message);
+        failures++;
+        if (failures <= 40)
+            $display("  FAIL at %0.3f ns: %s", $realtime / 1000.0, message);
+    endtask
+
+    // Count logic edges since release
+    always @(posedge clk or negedge rst_n or posedge pd) begin
+        if (rst_n !== 1'b1 || (pd && cal_done !== 1'b1)) begin
+            edges = 0;
+        end else if (clk && cal_done !== 1'b1) begin
+            edges = edges + 1;
+            edge_time = $realtime;
+        end
+    end
+
+    always @(posedge pd) pd_rise_time = $realtime;
+
+    // Check the clock stays stopped behind the gate
+    always @(posedge clk) begin
+        if (gate_enabled && rst_n === 1'b1 &&
+            ((pd && $realtime - pd_rise_time > 2.0 * GATE_DELAY) ||
+             (cal_done === 1'b1 && $realtime - done_time > 2.0 * GATE_DELAY)))
+            fail("logic clock edge behind a closed gate");
+    end
+
+    // Check outputs for unknowns and idle replica
+    // Sample half a picosecond after each event, since every stimulus sits on whole picoseconds.
+    always @(code or cal_done or rep_rst or rep_chg or cmp_clk or pd or rst_n or posedge clk) begin
+        #0.5;
+        if (reset_seen) begin
+            if ((^{code, cal_done, rep_rst, rep_chg, cmp_clk}) === 1'bx) begin
+                unknown_outputs++;
+                if (unknown_outputs <= 10)
+                    $display("  UNKNOWN at %0.3f ns: code %b cal_done %b rep_rst %b rep_chg %b cmp_clk %b",
+                             $realtime / 1000.0, code, cal_done, rep_rst, rep_chg, cmp_clk);
+            end
+            if ((rst_n !== 1'b1 || pd || cal_done === 1'b1 || edges <= WAIT_EDGES) &&
+                !(rep_rst === 1'b1 && rep_chg === 1'b0 && cmp_clk === 1'b0))
+                fail($sformatf("replica not idle (edge %0d, pd %b, cal_done %b, rst %b chg %b strobe %b)",
+                               edges, pd, cal_done, rep_rst, rep_chg, cmp_clk));
+            if (rst_n === 1'b0 && (code !== 5'd0 || cal_done !== 1'b0))
+                fail("code or cal_done not cleared in reset");
+        end
+    end
+
+    // Check the finished code holds
+    always @(code or cal_done) begin
+        if (hold_check)
+            fail($sformatf("code or cal_done moved after the search finished (code %0d, cal_done %b)",
+                           code, cal_done));
+    end
+
+    // Check the cal_done edge
+    always @(posedge cal_done) begin
+        done_time = $realtime;
+        #0.5;
+        if (edges != DONE_EDGE && !(pd && pd_rise_time == done_time))
+            fail($sformatf("cal_done rose on edge %0d, not %0d", edges, DONE_EDGE));
+    end
+
+    // Model the replica
+    always @(posedge rep_rst) charged = 1'b0;
+
+    always @(posedge rep_chg) begin
+        charge_start = $realtime;
+        #1;
+        if (rep_rst !== 1'b0 || cmp_clk !== 1'b0)
+            fail("charge overlaps replica reset or strobe");
+        if (edges < WAIT_EDGES + 1 || edges > DONE_EDGE - 3 || (edges - WAIT_EDGES - 1) % 4 != 0)
+            fail($sformatf("charge starts on edge %0d", edges));
+        trial_code = code;
+        charged = 1'b0;
+    end
+
+    always @(negedge rep_chg) begin
+        realtime width;
+        width = $realtime - charge_start;
+        #1;
+        if (rst_n === 1'b1 && !pd) begin
+            charged = (width > PERIOD - 0.5) && (width < PERIOD + 0.5) && rep_rst === 1'b0;
+            if (!charged)
+                fail($sformatf("charge pulse lasts %0.3f ns", width / 1000.0));
+        end
+    end
+
+    // Model the comparator
+    always @(posedge cmp_clk) begin
+        #1;
+        if (edges < WAIT_EDGES + 2 || edges > DONE_EDGE - 2 || (edges - WAIT_EDGES - 2) % 4 != 0)
+            fail($sformatf("strobe starts on edge %0d", edges));
+        #(COMPARE_DELAY - 1.0);
+        if (cmp_clk === 1'b1) begin
+            if (!charged || rep_rst !== 1'b0 || rep_chg !== 1'b0 || code !== trial_code) begin
+                fail("strobe without a one-clock charge at a steady code");
+                cmp = 1'b0;
+            end else begin
+                cmp = capacitance(code) - C_UNIT / 2.0 < needed_capacitance(spread);
+            end
+        end
+    end
+
+    always @(negedge cmp_clk) begin
+        #(COMPARE_RESET_DELAY);
+        cmp = 1'b0;
+    end
+
+    // Reset and release with pd low
+    task automatic restart(input real new_spread, input realtime offset);
+        rst_n = 1'b0;
+        pd = 1'b0;
+        repeat (3) @(posedge clk_source);
+        spread = new_spread;
+        #(offset);
+        rst_n = 1'b1;
+        runs++;
+    endtask
+
+    task automatic wait_for_edge(input int count);
+        int cycles;
+        cycles = 0;
+        while (edges < count && cycles < RUN_LIMIT) begin
+            @(negedge clk_source);
+            #(GATE_DELAY + 5.0);
+            cycles++;
+        end
+        if (edges != count)
+            fail($sformatf("logic never reached edge %0d", count));
+    endtask
+
+    task automatic wait_for_done(input string label);
+        int cycles;
+        cycles = 0;
+        while (cal_done !== 1'b1 && cycles < RUN_LIMIT) begin
+            @(posedge clk_source);
+            cycles++;
+        end
+        if (cal_done !== 1'b1)
+            fail({label, ": cal_done never rose"});
+    endtask
+
+    task automatic check_code(input string label);
+        int expected;
+        expected = nearest_code(spread);
+        if (code !== expected[4:0])
+            fail($sformatf("%s: spread %+.4f gave code %0d, expected %0d", label, spread, code, expected));
+    endtask
+
+    function automatic real random_spread();
+        int draw;
+        draw = $random(seed);
+        if (draw < 0)
+            draw = -draw;
+        return -0.30 + 0.60 * (draw % 100000) / 100000.0;
+    endfunction
+
+    // Power-on reset under pd
+    task automatic run_reset_under_pd();
+        $display("case reset_under_pd");
+        for (int gate = 1; gate >= 0; gate--) begin
+            gate_enabled = gate[0];
+            rst_n = 1'b0;
+            pd = 1'b1;
+            repeat (3) @(posedge clk_source);
+            spread = 0.12;
+            #1234;
+            rst_n = 1'b1;
+            runs++;
+            repeat (60) @(posedge clk_source);
+            if (cal_done !== 1'b0 || code !== 5'd0 || edges != 0)
+                fail("search moved while pd was high after reset");
+            #2500;
+            pd = 1'b0;
+            wait_for_done("reset_under_pd");
+            check_code("reset_under_pd");
+        end
+        $display("  gate on and off, failures so far %0d", failures);
+    endtask
+
+    // Spread sweep
+    task automatic run_spread_sweep();
+        int rounded;
+        int count;
+        $display("case spread_sweep");
+        gate_enabled = 1'b1;
+        rounded = 0;
+        count = 0;
+        for (int step = 0; step <= 120; step++) begin
+            restart(-0.30 + 0.005 * step, (step * 1370) % 8000);
+            wait_for_done("spread_sweep");
+            check_code("spread_sweep");
+            if (nearest_code(spread) != truncated_code(spread))
+                rounded++;
+            count++;
+        end
+        for (int draw = 0; draw < 100; draw++) begin
+            restart(random_spread(), (draw * 2917) % 8000);
+            wait_for_done("spread_sweep");
+            check_code("spread_sweep");
+            if (nearest_code(spread) != truncated_code(spread))
+                rounded++;
+            count++;
+        end
+        $display("  %0d spreads, %0d where rounding differs from truncation, failures so far %0d",
+                 count, rounded, failures);
+    endtask
+
+    // pd pulse at every search clock
+    task automatic run_pd_mid_search();
+        realtime offsets[3] = '{300.0, 4000.0, 7700.0};
+        realtime widths[2] = '{500.0, 30000.0};
+        int count;
+        $display("case pd_mid_search");
+        count = 0;
+        for (int gate = 1; gate >= 0; gate--) begin
+            gate_enabled = gate[0];
+            for (int event_edge = 1; event_edge < DONE_EDGE; event_edge++) begin
+                for (int o = 0; o < 3; o++) begin
+                    for (int w = 0; w < 2; w++) begin
+                        restart(-0.28 + 0.56 * event_edge / DONE_EDGE, 3000.0);
+                        wait_for_edge(event_edge);
+                        #(edge_time + offsets[o] - $realtime);
+                        pd = 1'b1;
+                        #(2.0 * GATE_DELAY);
+                        if (cal_done !== 1'b0)
+                            fail($sformatf("cal_done set by pd at edge %0d", event_edge));
+                        #(widths[w] - 2.0 * GATE_DELAY);
+                        pd = 1'b0;
+                        wait_for_done("pd_mid_search");
+                        check_code($sformatf("pd_mid_search edge %0d", event_edge));
+                        count++;
+                    end
+                end
+            end
+        end
+        $display("  %0d pulses, failures so far %0d", count, failures);
+    endtask
+
+    // pd close to the last bit and cal_done edges
+    task automatic run_pd_last_bit();
+        realtime offsets[17] = '{-4000.0, -1000.0, -100.0, -25.0, -20.0, -15.0, -5.0, -1.0, 0.0,
+                                 1.0, 5.0, 15.0, 20.0, 25.0, 100.0, 1000.0, 4000.0};
+        realtime target_time;
+        int finished;
+        int returned;
+        logic [4:0] kept_code;
+        $display("case pd_last_bit");
+        finished = 0;
+        returned = 0;
+        for (int gate = 1; gate >= 0; gate--) begin
+            gate_enabled = gate[0];
+            for (int target = DONE_EDGE - 1; target <= DONE_EDGE; target++) begin
+                for (int o = 0; o < 17; o++) begin
+                    restart(-0.27 + 0.03 * o, 5100.0);
+                    wait_for_edge(target - 1);
+                    target_time = edge_time + PERIOD + offsets[o];
+                    #(target_time - $realtime);
+                    pd = 1'b1;
+                    #42500;
+                    if (cal_done === 1'b1) begin
+                        finished++;
+                        check_code($sformatf("pd_last_bit edge %0d offset %0.0f ps", target, offsets[o]));
+                        if (target < DONE_EDGE || offsets[o] < -50.0)
+                            fail($sformatf("pd before the cal_done edge (edge %0d, %0.0f ps) left the search finished",
+                                           target, offsets[o]));
+                        kept_code = code;
+                        pd = 1'b0;
+                        repeat (80) @(posedge clk_source);
+                        if (code !== kept_code || cal_done !== 1'b1)
+                            fail("finished code lost after pd");
+                    end else begin
+                        returned++;
+                        if (target == DONE_EDGE && offsets[o] > 50.0)
+                            fail($sformatf("pd after the cal_done edge (%0.0f ps) cleared cal_done", offsets[o]));
+                        pd = 1'b0;
+                        wait_for_done("pd_last_bit");
+                        check_code($sformatf("pd_last_bit rerun edge %0d offset %0.0f ps", target, offsets[o]));
+                    end
+                end
+            end
+        end
+        $display("  %0d finished, %0d returned to the wait, failures so far %0d", finished, returned, failures);
+    endtask
+
+    // pd after cal_done
+    task automatic run_pd_after_done();
+        realtime widths[4] = '{300.0, 8000.0, 100000.0, 1000000.0};
+        realtime offsets[4] = '{0.0, 1234.0, 4000.0, 6100.0};
+        $display("case pd_after_done");
+        for (int gate = 1; gate >= 0; gate--) begin
+            gate_enabled = gate[0];
+            restart(-0.05 + 0.2 * gate, 700.0);
+            wait_for_done("pd_after_done");
+            check_code("pd_after_done");
+            @(posedge clk_source);
+            hold_check = 1'b1;
+            for (int p = 0; p < 4; p++) begin
+                #(offsets[p]);
+                pd = 1'b1;
+                #(widths[p]);
+                pd = 1'b0;
+                repeat (20) @(posedge clk_source);
+            end
+            repeat (100) @(posedge clk_source);
+            hold_check = 1'b0;
+            check_code("pd_after_done");
+        end
+        $display("  gate on and off, failures so far %0d", failures);
+    endtask
+
+    // rst_n during and after a search
+    task automatic run_reset_restart();
+        $display("case reset_restart");
+        gate_enabled = 1'b1;
+        for (int event_edge = 5; event_edge < DONE_EDGE; event_edge += 9) begin
+            restart(0.25, 2200.0);
+            wait_for_edge(event_edge);
+            #3000;
+            rst_n = 1'b0;
+            #1;
+            if (code !== 5'd0 || cal_done !== 1'b0)
+                fail("rst_n did not clear the code at once");
+            #3000;
+            spread = -0.21;
+            rst_n = 1'b1;
+            runs++;
+            wait_for_done("reset_restart");
+            check_code("reset_restart");
+        end
+        restart(0.08, 4400.0);
+        wait_for_done("reset_restart");
+        check_code("reset_restart");
+        restart(-0.16, 900.0);
+        wait_for_done("reset_restart");
+        check_code("reset_restart after done");
+        $display("  failures so far %0d", failures);
+    endtask
+
+    // Stop a hung bench
+    initial begin
+        repeat (BENCH_LIMIT) @(posedge clk_source);
+        $display("failures = %0d", failures + 1);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $fatal(1, "cal_sar bench stopped after %0d clocks", BENCH_LIMIT);
+    end
+
+    initial begin
+        $display("cal_sar bench, %0.0f MHz clock", 1.0e6 / PERIOD);
+
+        // Assert reset from an unknown state
+        #100;
+        rst_n = 1'b0;
+        #1;
+        reset_seen = 1'b1;
+
+        run_reset_under_pd();
+        run_spread_sweep();
+        run_pd_mid_search();
+        run_pd_last_bit();
+        run_pd_after_done();
+        run_reset_restart();
+
+        $display("runs = %0d", runs);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        if (failures != 0 || unknown_outputs != 0)
+            $fatal(1, "cal_sar bench failed");
+        $finish;
+    end
+
+endmodule
