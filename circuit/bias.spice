@@ -4,10 +4,12 @@
 
 * beta multiplier core
 xm1 vbn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u   $ unit device, moderate inversion at 20 uA
-xm2 vbp vbn ns vss sg13_lv_nmos w=16u l=0.5u ng=8 as=1.53p ad=1.36p ps=20.5u pd=18.7u    $ K = 4 against xm1
-xrs ns vss vss rppd w=1u l=17u                                                           $ sets 20 uA, gm tracks 1/R of the rppd banks
+xm2 nd vbn ns vss sg13_lv_nmos w=16u l=0.5u ng=8 as=1.53p ad=1.36p ps=20.5u pd=18.7u    $ K = 4 against xm1
+xrs ns vss vss rppd w=1u l=16.4u b=0                                                          $ sets 20 uA, gm tracks 1/R of the rppd banks
 xm3 vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u    $ mirror, gm/ID about 8
 xm4 vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+* Open xm2's drain in power-down: at ff and 85 C it leaks 0.2 uA with the full supply across it.
+xsw vbp pdb nd vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ Ron about 1 kOhm, outside the gm loop
 
 * start-up
 xsu1 stx pd vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.05p ad=0.05p ps=1u pd=1u              $ weak pull-up, about 0.3 uA
@@ -29,10 +31,11 @@ xo6 ib6 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=
 
 * common-mode generator
 * Stays on in power-down, so the held nodes and the active loop share one voltage.
-xrv1 vdd vcm vss rhigh w=0.5u l=260u                                                     $ trickle of about 1 uA
-xmv vcm vcm vs vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u   $ narrow, so its Vgs follows the corner; body effect from vs
-xrv2 vs vss vss rhigh w=0.5u l=95u                                                        $ stands for the tail headroom
-xcv vcm vss cap_cmim w=30u l=30u                                                         $ 1.4 pF, holds vcm against kickback
+* The stacked pair acts as one diode: xmv copies the input pair's Vgs with body effect, and xmt below it, in triode on the same gate, stands for the tail's Vdsat.
+xrv vdd vcm vss rppd w=0.5u l=1000u b=0                                                   $ 0.6 to 1.2 uA, rppd for a small spread over the corners
+xmv vcm vcm vs vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u     $ input pair's L, near its current density
+xmt vs vcm vss vss sg13_lv_nmos w=0.3u l=12u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ 0.15 V at slow
+xcv vcm vss cap_cmim w=30u l=30u                                                          $ 1.4 pF, holds vcm against kickback
 
 * wire loads
 cw1 vbp vss 20f
