@@ -10,15 +10,15 @@ vstrobe strobein 0 pulse(0 {vdd} 24n 0.1n 0.1n 7.9n {period})
 xbuf clk strobein vdd 0 sg13g2_buf_1
 
 * inputs: the sign sequence covers both flips and repeats
-* Both inputs sit on 1 pF, a replica-like node and a divider-like one.
-* The input pair's channel charge kicks both inputs as the strobe rises, so unequal input capacitances become offset (1.2 pF against 1 pF flips a 1 mV decision).
+* Both inputs sit on 1 pF behind 1 kOhm, so each recovers within a trial.
+* The input pair's channel charge kicks both inputs about 140 mV down as the strobe rises, so unequal input capacitances become offset (1.2 pF against 1 pF flips a 1 mV decision).
 vdiff diff 0 pwl(0 1m 32n 1m 32.2n -1m 64n -1m 64.2n 4m 96n 4m 96.2n -4m 128n -4m 128.2n -1m
 + 160n -1m 160.2n 1m 192n 1m 192.2n -4m 224n -4m 224.2n 4m 256n 4m 256.2n 1m 288n 1m 288.2n -1m 320n -1m)
 bp sp 0 v={cm + v(diff)/2}
 bn sn 0 v={cm - v(diff)/2}
 rp sp inp 1k
 cp inp 0 1p
-rn sn inn 20k
+rn sn inn 1k
 cn inn 0 1p
 
 xdut inp inn clk above vdd 0 comparator
@@ -28,7 +28,7 @@ xload held above vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save clk above inp inn diff
+save vdd clk above inp inn diff
 tran 0.05n 340n 0 0.1n
 meas tran supply find v(vdd) at=1n
 
