@@ -1,0 +1,15 @@
+# Reference and comparator: design failures met
+
+## Reference and vcm generator
+
+The first generator (rhigh feed, 0.15 µm diode over an rhigh source resistor) gave 0.697 V at slow, below the 0.72 to 0.75 V that the input pair needs, and its output moved 18 to 32 mV for 0.1 µA of leakage. The rhigh feed halves its current at slow (wcs, 0 C, 1.08 V) and raises it at fast (tc1 −2300 ppm/K), and the source resistor adds straight to the output resistance. The feed is now rppd (0.5 µm by 1000 µm), and the source resistor is replaced by a long NMOS (0.3 µm by 12 µm) on the same gate, in triode below the replica, so the pair acts as one diode. This gives 0.732, 0.740 and 0.777 V at slow, typical and fast, and 0.1 µA moves vcm by 17.5 mV at slow and 16.5 mV at typical and fast (about 165 to 175 kOhm). The stacked device's drop grows with the feed current at fast, so vcm rises there instead of falling with Vgs. It leaves the op-amp more tail room and still about 0.24 V across the output PMOS at the swing peak.
+
+A lower output resistance needs more current. Any class-A generator sits near n·Vt/I, about 60 kOhm at 0.6 µA, so 20 mV for 0.1 µA is close to what 1.2 µA at fast allows.
+
+At ff and 85 C the K device (16 µm, L 0.5 µm) leaked 0.2 µA in power-down with its drain clamped to vdd. An NMOS in its drain, gated by pdb, now opens that path, and the block draws 1.20 µA at fast in power-down (0.63 µA at slow, 0.91 µA at typical), almost all of it the generator.
+
+## Comparator
+
+The 64 µm² input pair pulls its channel charge from the inputs as the strobe rises, about 0.15 pC a side, so each input drops about 140 mV on 1 pF. Unequal input capacitances turn this into offset: 1.2 pF against 1 pF flips a 1 mV decision, and so does an input that has not recovered from the last strobe (20 kOhm on 1 pF). The replica must present equal capacitance and recovery on vc and vth, or the comparator needs a preamplifier or offset cancellation with small devices.
+
+A set-reset latch driven straight from the latch nodes loaded them according to its own state and gave the comparator hysteresis of more than 4 mV. Inverters now buffer both latch nodes before a NOR hold latch.
