@@ -53,7 +53,7 @@ cadcn outn vss 0.5p
 .control
 set num_threads=1
 save outp outn cal_done code_0 code_1 code_2 code_3 code_4
-tran 20p 2.7u
+tran 100p 2.7u
 set wr_singlescale
 set wr_vecnames
 wrdata eye.dat v(outp) v(outn)
