@@ -21,18 +21,8 @@ rrst rst_source rst_n 1k
 vpd pd_source 0 0
 rpd pd_source pd 1k
 
-* boost codes for 100 m: k1 = 2, k2 = 7, k3 = 2
-vkhi khi 0 {vdd}
-vklo klo 0 0
-rk10 khi k1_0 1k
-rk11 klo k1_1 1k
-rk12 klo k1_2 1k
-rk20 khi k2_0 1k
-rk21 khi k2_1 1k
-rk22 khi k2_2 1k
-rk30 klo k3_0 1k
-rk31 khi k3_1 1k
-rk32 klo k3_2 1k
+* boost codes
+.include codes_100m.spice
 
 * PAM5 source, 100 Ohm, transformer-coupled so its centre sits on vcm
 xsrc sp sn vcm pam5_source
@@ -52,17 +42,18 @@ cadcn outn vss 0.5p
 
 .control
 set num_threads=1
-save outp outn cal_done code_0 code_1 code_2 code_3 code_4
-tran 100p 2.7u
+save vdd outp outn cal_done code_0 code_1 code_2 code_3 code_4
+tran 0.25n 2.7u
 set wr_singlescale
 set wr_vecnames
 wrdata eye.dat v(outp) v(outn)
 
 * calibrated code and its time
 let last = length(time) - 1
-let code = 16 * (v(code_4)[last] gt 0.6) + 8 * (v(code_3)[last] gt 0.6) + 4 * (v(code_2)[last] gt 0.6) + 2 * (v(code_1)[last] gt 0.6) + (v(code_0)[last] gt 0.6)
+let half = v(vdd)[last] / 2
+let code = 16 * (v(code_4)[last] gt half) + 8 * (v(code_3)[last] gt half) + 4 * (v(code_2)[last] gt half) + 2 * (v(code_1)[last] gt half) + (v(code_0)[last] gt half)
 echo "code = $&code"
-meas tran done_time when v(cal_done)=0.6 rise=1
+meas tran done_time when v(cal_done)=half rise=1
 let done_ns = done_time * 1e9
 echo "cal_done_ns = $&done_ns"
 .endc

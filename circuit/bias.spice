@@ -30,15 +30,39 @@ xo5 ib5 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=
 xo6 ib6 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 
 * common-mode generator
-* Stays on in power-down, so the held nodes and the active loop share one voltage.
+* Stays on in power-down and drives vcm through the hold gate there, so the held
+* nodes and the active loop share one voltage.
 * The stacked pair acts as one diode: xmv copies the input pair's Vgs with body effect, and xmt below it, in triode on the same gate, stands for the tail's Vdsat.
-xrv vdd vcm vss rppd w=0.5u l=1000u b=0                                                   $ 0.6 to 1.2 uA, rppd for a small spread over the corners
-xmv vcm vcm vs vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u     $ input pair's L, near its current density
-xmt vs vcm vss vss sg13_lv_nmos w=0.3u l=12u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ 0.15 V at slow
-xcv vcm vss cap_cmim w=30u l=30u                                                          $ 1.4 pF, holds vcm against kickback
+xrv vdd vref vss rppd w=0.5u l=1000u b=0                                                   $ 0.6 to 1.2 uA, rppd for a small spread over the corners
+xmv vref vref vs vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u     $ input pair's L, near its current density
+xmt vs vref vss vss sg13_lv_nmos w=0.3u l=12u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ 0.15 V at slow
+xcv vref vss cap_cmim w=14u l=14u                                                         $ 0.3 pF, filters the generator and settles in 0.3 us
+
+* vcm buffer
+* A follower drives vcm while active. The stage-1 input resistors load vcm until
+* the op-amps are up, and the 170 kOhm generator alone then collapses to 0 V with
+* every output held low, so the buffer must source tens of uA at start-up.
+xob ibb vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u     $ 20 uA, as the other outputs
+xbd ibb ibb vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     $ diode, as the op-amp's
+xbt btail ibb vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 20 uA tail
+xb1 bx vcm btail vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ feedback side, gm/ID about 18 at 10 uA
+xb2 by vref btail vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ matches xb1
+xb3 bx bx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ mirror load
+xb4 by bx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xb5 vcm by vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u        $ sources freely, 10 x mirror at 100 uA
+xb6 vcm ibb vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u      $ sinks 100 uA
+xbc by vcm cap_cmim w=18u l=18u                                                            $ 0.5 pF Miller, 30 MHz loop
+xbl vcm vss cap_cmim w=30u l=30u                                                           $ 1.4 pF, second pole beyond 100 MHz
+
+* buffer off in power-down, generator to vcm
+xbp1 by pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbp2 ibb pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhn vcm pd vref vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhp vcm pdb vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 cw1 vbp vss 20f
 cw2 vcm vss 30f
+cw3 vref vss 10f
 
 .ends bias

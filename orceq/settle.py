@@ -55,6 +55,7 @@ def main(argv=None):
     parser.add_argument("--t0", type=float, required=True, help="power-down release in s")
     parser.add_argument("--window", type=float, nargs=2, required=True, metavar=("FIRST", "LAST"),
                         help="final-value window in s")
+    parser.add_argument("--name", default="settle_ns", help="figure name to print")
     args = parser.parse_args(argv)
 
     try:
@@ -63,7 +64,7 @@ def main(argv=None):
     except (OSError, ValueError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
-    print(f"settle_ns = {settle * 1e9:.3f}")
+    print(f"{args.name} = {settle * 1e9:.3f}")
     return 0
 
 

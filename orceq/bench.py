@@ -1,0 +1,98 @@
+"""Helpers for command benches that run their own ngspice decks."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+ERROR = re.compile(r"(?im)^(error|.*\bfatal\b|.*timestep too small|.*singular matrix|.*no such vector|.*cannot be reused)")
+FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def folder():
+    """The run folder that signoff gives, or the current one."""
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def includes():
+    """Lines that load the corner's models and the cells under test."""
+    try:
+        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDD is not set to a number") from None
+
+
+def run(deck, name, minutes=30):
+    """Write the deck, run ngspice on it in the run folder, and return its output; raise on any error."""
+    place = folder()
+    path = place / f"{name}.sp"
+    path.write_text(deck)
+    print(f"running ngspice on {path.name}", flush=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=place, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{path.name}: ngspice ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    (place / f"{name}.log").write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"{path.name}: ngspice exited with {done.returncode}")
+    if found := ERROR.search(text):
+        raise BenchError(f"{path.name}: {found[0].strip()}")
+    return text
+
+
+def figures(text):
+    """Every name = number line, the last value of each name."""
+    found = {name: float(value) for name, value in FIGURE.findall(text)}
+    if not found:
+        raise BenchError("the deck printed no figure")
+    return found
+
+
+def tie_lines(prefix, nets, value):
+    """Kit tie cells that hold each net of nets at the matching bit of value, LSB first."""
+    lines = []
+    for bit, net in enumerate(nets):
+        cell = "sg13g2_tiehi" if value >> bit & 1 else "sg13g2_tielo"
+        lines.append(f"x{prefix}{bit} {net} vdd vss {cell}")
+    return "\n".join(lines)
+
+
+def circuit(name):
+    """A circuit file's text for a deck in the run folder, with the compiled logic linked beside it.
+
+    ngspice lowers the case of a path in sim_args, so the logic is linked under a lower-case name.
+    """
+    text = (ROOT / "circuit" / f"{name}.spice").read_text()
+    if "$ROOT/build/cal_sar.vvp" in text:
+        logic = ROOT / "build" / "cal_sar.vvp"
+        if not logic.exists():
+            raise BenchError(f"{logic} is missing: run make logic")
+        link = folder() / "cal_sar.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(logic)
+        text = text.replace("$ROOT/build/cal_sar.vvp", "./cal_sar.vvp")
+    return text
+
+
+def read_code(text):
+    """The calibrated code and cal_done that a calibration deck printed."""
+    found = figures(text)
+    if found.get("cal_done") != 1:
+        raise BenchError(f"calibration did not finish (cal_done = {found.get('cal_done')})")
+    code = found.get("code")
+    if code is None or code != int(code) or not 0 <= code <= 31:
+        raise BenchError(f"no calibrated code read: {code}")
+    return int(code)
