@@ -1,0 +1,46 @@
+Orceq third harmonic at 10 MHz
+
+.option num_threads=1
+.param vdd=1.2
+.include ../circuit/orceq.spice
+.include ../circuit/equalizer.spice
+.include ../circuit/stage.spice
+.include ../circuit/kbank.spice
+.include ../circuit/replica.spice
+.include codes_100m.spice
+
+* supply from power-on
+vsup vdd 0 pwl(0 0 200n {vdd})
+vgnd vss 0 0
+
+* clock, reset and power-down through their drivers
+vclk clk_source 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 300n 0 301n {vdd})
+rrst rst_source rst_n 1k
+vpd pd_source 0 0
+rpd pd_source pd 1k
+
+* 0.5 Vppd sine at 10 MHz from 1 us, 100 Ohm differential source on vcm
+vinp inp_source vcm sin(0 0.125 10meg 1u)
+vinn inn_source vcm sin(0 -0.125 10meg 1u)
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+* macro and ADC load
+xdut inp inn outp outn vcm clk rst_n pd k1_0 k1_1 k1_2 k2_0 k2_1 k2_2 k3_0 k3_1 k3_2
++ code_0 code_1 code_2 code_3 code_4 cal_done vdd vss orceq
+cadcp outp vss 0.5p
+cadcn outn vss 0.5p
+
+.control
+set num_threads=1
+save outp outn
+tran 0.25n 2.6u 0 0.25n
+set wr_singlescale
+set wr_vecnames
+wrdata sine.dat v(outp) v(outn)
+meas tran out_pp pp v(outp) from=1.6u to=2.6u
+echo "out_pp_v = $&out_pp"
+.endc
+.end
