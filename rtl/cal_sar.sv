@@ -33,10 +33,10 @@ module cal_sar (
     logic       next_trial;
     logic       finish;
 
-    // Gate the power-down clear by cal_done
-    // A finished search ignores pd, so a pd edge racing the cal_done edge either
-    // lands before it and leaves the wait, or after it and leaves the finished code.
-    assign search_clear_n = rst_n & ~(pd & ~cal_done);
+    // Clear the sequencer
+    // The clear is taken from the pins alone. Gating it by cal_done would feed a
+    // register back into its own clear and give a runt when pd races that edge.
+    assign search_clear_n = rst_n & ~pd;
 
     // Decode sequencer steps
     assign start      = ~cal_done & ~searching & (wait_count == WAIT_CLOCKS - 6'd1);
@@ -92,8 +92,8 @@ module cal_sar (
     end
 
     // Flag the finished search
-    // The pd clear reaches cal_done through the sequencer, since a clear gated by
-    // the flop's own output would close a loop through its reset pin.
+    // pd stops a search through the sequencer only, so cal_done rises on the last
+    // edge or not at all, and only rst_n clears it.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             cal_done <= 1'b0;

@@ -1,0 +1,71 @@
+#!/usr/bin/env bash
+# Calibration logic flow
+set -euo pipefail
+
+root=$(pwd)
+work=${SIGNOFF_DIR:-$root/build/flow}
+work=$(cd "$(dirname "$work")" && pwd)/$(basename "$work")
+platform=$FLOW_HOME/platforms/ihp-sg13g2
+results=$work/results/ihp-sg13g2/cal_sar/base
+logs=$work/logs/ihp-sg13g2/cal_sar/base
+export TMPDIR=/tmp
+
+# Run the stock flow
+echo "flow: stock OpenROAD flow in $work"
+mkdir -p "$work"
+rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects" "$work/drc"
+make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+    WORK_HOME="$work" NUM_CORES=2 > "$work/flow.log" 2>&1 || {
+    tail -30 "$work/flow.log"
+    echo "flow: the stock flow failed"
+    exit 1
+}
+for file in 6_final.odb 6_final.gds 6_final.sdc 6_final.spef 6_final.v; do
+    [ -s "$results/$file" ] || { echo "flow: $file is missing"; exit 1; }
+done
+
+# Count routing and antenna violations
+route=$(sed -n 's/.*Number of violations = \([0-9]*\)\..*/\1/p' "$logs/5_2_route.log" | tail -1)
+antenna=$(sed -n 's/.*ANT-0002\] Found \([0-9]*\) net violations.*/\1/p' "$logs/5_2_route.log" | tail -1)
+[ -n "$route" ] && [ -n "$antenna" ] || { echo "flow: no violation count in the route log"; exit 1; }
+echo "flow: $route routing and $antenna antenna violations"
+
+# Check the layout with the kit's DRC
+# Density is left out because it is judged on the chip after metal fill.
+echo "flow: kit DRC on 6_final.gds"
+mkdir -p "$work/drc"
+python3 "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
+    --path="$results/6_final.gds" --topcell=cal_sar --run_dir="$work/drc" \
+    --mp=2 --no_density > "$work/drc/drc.log" 2>&1 || {
+    tail -20 "$work/drc/drc.log"
+    echo "flow: the kit DRC failed"
+    exit 1
+}
+shopt -s nullglob
+databases=("$work"/drc/*.lyrdb)
+[ ${#databases[@]} -gt 0 ] || { echo "flow: the kit DRC wrote no result"; exit 1; }
+drc=$(cat "${databases[@]}" | grep -c '<item>' || true)
+echo "flow: $drc kit DRC violations in ${#databases[@]} result files"
+
+# Time each corner alone with a 5% derate
+electrical=0
+for corner in slow fast; do
+    case $corner in
+        slow) liberty=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
+        fast) liberty=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+    esac
+    echo "flow: OpenSTA at $corner"
+    STA_CORNER=$corner STA_RESULTS=$results STA_LIBERTY=$liberty \
+        openroad -no_init -exit "$root/flow/sta.tcl" > "$work/sta_$corner.log" 2>&1 || {
+        tail -20 "$work/sta_$corner.log"
+        echo "flow: OpenSTA failed at $corner"
+        exit 1
+    }
+    count=$(sed -n "s/^electrical violations at $corner: \([0-9]*\)$/\1/p" "$work/sta_$corner.log")
+    [ -n "$count" ] || { echo "flow: no limit check at $corner"; exit 1; }
+    electrical=$((electrical + count))
+    grep -E "^(setup|hold)_slack_${corner}_ns = " "$work/sta_$corner.log"
+done
+echo "flow: $electrical slew, load and fanout violations"
+
+echo "violations = $((route + antenna + drc + electrical))"
