@@ -3,8 +3,9 @@
 set -euo pipefail
 
 root=$(pwd)
-work=${SIGNOFF_DIR:-$root/build/flow}
-work=$(cd "$(dirname "$work")" && pwd)/$(basename "$work")
+work=${FLOW_WORK:-${SIGNOFF_DIR:-$root/build/flow}}
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/cal_sar/base
 logs=$work/logs/ihp-sg13g2/cal_sar/base
@@ -24,6 +25,12 @@ for file in 6_final.odb 6_final.gds 6_final.sdc 6_final.spef 6_final.v; do
     [ -s "$results/$file" ] || { echo "flow: $file is missing"; exit 1; }
 done
 
+# Stop at the netlist for the gate-level bench
+if [ "${1:-}" = "netlist" ]; then
+    echo "flow: netlist in $results"
+    exit 0
+fi
+
 # Count routing and antenna violations
 route=$(sed -n 's/.*Number of violations = \([0-9]*\)\..*/\1/p' "$logs/5_2_route.log" | tail -1)
 antenna=$(sed -n 's/.*ANT-0002\] Found \([0-9]*\) net violations.*/\1/p' "$logs/5_2_route.log" | tail -1)
@@ -31,21 +38,17 @@ antenna=$(sed -n 's/.*ANT-0002\] Found \([0-9]*\) net violations.*/\1/p' "$logs/
 echo "flow: $route routing and $antenna antenna violations"
 
 # Check the layout with the kit's DRC
-# Density is left out because it is judged on the chip after metal fill.
+# Density is left out, because it is judged on the chip after metal fill. The
+# script exits 1 on any violation, so its merged report decides.
 echo "flow: kit DRC on 6_final.gds"
 mkdir -p "$work/drc"
 python3 "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
     --path="$results/6_final.gds" --topcell=cal_sar --run_dir="$work/drc" \
-    --mp=2 --no_density > "$work/drc/drc.log" 2>&1 || {
-    tail -20 "$work/drc/drc.log"
-    echo "flow: the kit DRC failed"
-    exit 1
-}
-shopt -s nullglob
-databases=("$work"/drc/*.lyrdb)
-[ ${#databases[@]} -gt 0 ] || { echo "flow: the kit DRC wrote no result"; exit 1; }
-drc=$(cat "${databases[@]}" | grep -c '<item>' || true)
-echo "flow: $drc kit DRC violations in ${#databases[@]} result files"
+    --mp=2 --no_density > "$work/drc/drc.log" 2>&1 || true
+report=$work/drc/6_final_cal_sar_full.lyrdb
+[ -s "$report" ] || { tail -20 "$work/drc/drc.log"; echo "flow: the kit DRC wrote no report"; exit 1; }
+drc=$(grep -c '<item>' "$report" || true)
+echo "flow: $drc kit DRC violations"
 
 # Time each corner alone with a 5% derate
 electrical=0

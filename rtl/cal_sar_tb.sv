@@ -186,6 +186,10 @@ module cal_sar_tb;
         #(SETTLE);
         if (edges != DONE_EDGE && done_time - pd_rise_time > 2.0 * GATE_DELAY + SETTLE)
             fail($sformatf("cal_done rose on edge %0d, not %0d", edges, DONE_EDGE));
+`ifdef SDF_FILE
+        if (done_time - edge_time < 100.0)
+            fail("cal_done follows its clock edge without cell delays");
+`endif
     end
 
     // Model the replica

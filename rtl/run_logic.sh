@@ -1,0 +1,66 @@
+#!/usr/bin/env bash
+# Calibration logic bench
+set -euo pipefail
+
+root=$(pwd)
+work=${SIGNOFF_DIR:-$root/build/logic}
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
+cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+platform=$FLOW_HOME/platforms/ihp-sg13g2
+results=$work/flow/results/ihp-sg13g2/cal_sar/base
+
+# Check that a run reached its figures
+finished() {
+    grep -q '^failures = ' "$1" && grep -q '^unknown_outputs = ' "$1" || {
+        echo "logic: $1 ended without its figures"
+        exit 1
+    }
+}
+
+# Run the RTL bench
+echo "logic: RTL bench"
+iverilog -g2012 -o "$work/rtl.vvp" "$root/rtl/cal_sar.sv" "$root/rtl/cal_sar_tb.sv"
+vvp -n "$work/rtl.vvp" | tee "$work/rtl.log"
+finished "$work/rtl.log"
+
+# Build the netlist with the stock flow
+echo "logic: stock flow for the gate-level netlist"
+FLOW_WORK=$work/flow bash "$root/flow/run.sh" netlist
+
+# Drop the conditions Icarus cannot read
+# Icarus rejects ifnone on edge paths and COND in SDF, so each arc keeps its
+# unconditional delay.
+sed -e 's/^\s*ifnone\s*$//' "$cells/sg13g2_stdcell.v" > "$work/cells.v"
+
+# Run the gate-level bench at each corner
+for corner in slow fast; do
+    case $corner in
+        slow) liberty=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
+        fast) liberty=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+    esac
+    echo "logic: gate-level bench with $corner cell delays"
+    STA_LIBERTY=$liberty STA_RESULTS=$results SDF_OUT=$work/$corner.raw.sdf \
+        openroad -no_init -exit "$root/flow/sdf.tcl" > "$work/sdf_$corner.log" 2>&1 || {
+        tail -20 "$work/sdf_$corner.log"
+        echo "logic: no delays written at $corner"
+        exit 1
+    }
+    sed '/(COND/{N;d}' "$work/$corner.raw.sdf" > "$work/$corner.sdf"
+    iverilog -g2012 -gspecify -ginterconnect -DSDF_FILE="\"$work/$corner.sdf\"" -o "$work/gate_$corner.vvp" \
+        "$work/cells.v" "$cells/sg13g2_udp.v" "$results/6_final.v" "$root/rtl/cal_sar_tb.sv" \
+        > "$work/compile_$corner.log" 2>&1 || {
+        grep -v 'Timing checks are not supported' "$work/compile_$corner.log"
+        echo "logic: gate-level bench did not compile at $corner"
+        exit 1
+    }
+    vvp -n "$work/gate_$corner.vvp" | grep -v '^SDF WARNING: .*TIMINGCHECK not supported' | tee "$work/gate_$corner.log"
+    finished "$work/gate_$corner.log"
+
+    # Refuse a run whose delays were not all read
+    # The header's voltage and temperature have no typical value, which is harmless.
+    if grep 'SDF ERROR' "$work/gate_$corner.log" | grep -qv 'Chosen value not defined'; then
+        echo "logic: delays not annotated at $corner"
+        exit 1
+    fi
+done
