@@ -13,3 +13,7 @@ At ff and 85 C the K device (16 µm, L 0.5 µm) leaked 0.2 µA in power-down wit
 The 64 µm² input pair pulls its channel charge from the inputs as the strobe rises, about 0.15 pC a side, so each input drops about 140 mV on 1 pF. Unequal input capacitances turn this into offset: 1.2 pF against 1 pF flips a 1 mV decision, and so does an input that has not recovered from the last strobe (20 kOhm on 1 pF). The replica must present equal capacitance and recovery on vc and vth, or the comparator needs a preamplifier or offset cancellation with small devices.
 
 A set-reset latch driven straight from the latch nodes loaded them according to its own state and gave the comparator hysteresis of more than 4 mV. Inverters now buffer both latch nodes before a NOR hold latch.
+
+## vcm at power-on
+
+In the first whole-circuit run every stage output sat at 0 V and vcm at 37 mV. The stage-1 input resistors (16 kOhm a side) load vcm until the op-amps are biased, and the generator's 170 kOhm cannot source the 46 µA that they draw while the outputs are low. With vcm low the input pairs' common mode falls to about half of it, the pairs turn off, and the op-amps stay with their outputs low, which holds vcm down. A follower now drives vcm while the macro is active (two-stage, 20 µA tail, 100 µA output sink, a PMOS output that sources freely). In power-down it is off and a transmission gate connects the generator to vcm, so the held nodes still see the generator's own voltage. The generator's filter capacitor was cut from 1.4 pF to 0.3 pF so that it settles within the calibration wait. Found in the eye bench at tt (schematic); after the fix the three stage outputs settle at 0.741 V with vcm at 0.736 V 800 ns after the supply ramp starts.
