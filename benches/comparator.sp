@@ -1,4 +1,4 @@
-* Orceq comparator decisions at 1 and 4 mV
+* Orceq comparator decisions at 1 and 4 mV with unequal input loads
 
 .option num_threads=1
 .param cm=0.75 period=32n
@@ -10,18 +10,20 @@ vstrobe strobein 0 pulse(0 {vdd} 24n 0.1n 0.1n 7.9n {period})
 xbuf clk strobein vdd 0 sg13g2_buf_1
 
 * inputs: the sign sequence covers both flips and repeats
-* Both inputs sit on 1 pF behind 1 kOhm, so each recovers within a trial.
-* The input pair's channel charge kicks both inputs about 140 mV down as the strobe rises, so unequal input capacitances become offset (1.2 pF against 1 pF flips a 1 mV decision).
+* The inputs load the comparator as in the calibrator: the replica's 2 pF unit on inp, the
+* threshold's 2 kOhm and 216 fF on inn, so unequal kickback would show as offset.
 vdiff diff 0 pwl(0 1m 32n 1m 32.2n -1m 64n -1m 64.2n 4m 96n 4m 96.2n -4m 128n -4m 128.2n -1m
 + 160n -1m 160.2n 1m 192n 1m 192.2n -4m 224n -4m 224.2n 4m 256n 4m 256.2n 1m 288n 1m 288.2n -1m 320n -1m)
 bp sp 0 v={cm + v(diff)/2}
 bn sn 0 v={cm - v(diff)/2}
 rp sp inp 1k
-cp inp 0 1p
-rn sn inn 1k
-cn inn 0 1p
+cp inp 0 2p
+rn sn inn 2k
+cn inn 0 216f
 
-xdut inp inn clk above vdd 0 comparator
+* enabled as while calibrating
+xen en vdd 0 sg13g2_tiehi
+xdut inp inn clk en above vdd 0 comparator
 
 * next stage, as in the top
 xload held above vdd 0 sg13g2_buf_1

@@ -6,6 +6,7 @@ Orceq PAM5 eye after 100 m of CAT5
 .include ../circuit/stage.spice
 .include ../circuit/kbank.spice
 .include ../circuit/replica.spice
+.include ../circuit/calibrator.spice
 .include cable.spice
 .include pam5_source.spice
 
