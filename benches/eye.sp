@@ -3,6 +3,8 @@ Orceq PAM5 eye after 100 m of CAT5
 .option num_threads=1
 .param vdd=1.2
 .include ../circuit/orceq.spice
+.include ../circuit/calibrator.spice
+.include ../circuit/equalizer.spice
 .include ../circuit/stage.spice
 .include ../circuit/kbank.spice
 .include ../circuit/replica.spice

@@ -3,6 +3,7 @@ Orceq third harmonic at 10 MHz
 .option num_threads=1
 .param vdd=1.2
 .include ../circuit/orceq.spice
+.include ../circuit/calibrator.spice
 .include ../circuit/equalizer.spice
 .include ../circuit/stage.spice
 .include ../circuit/kbank.spice

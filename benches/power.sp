@@ -3,6 +3,8 @@ Orceq active power, power-down current and wake-up
 .option num_threads=1
 .param vdd=1.2
 .include ../circuit/orceq.spice
+.include ../circuit/calibrator.spice
+.include ../circuit/equalizer.spice
 .include ../circuit/stage.spice
 .include ../circuit/kbank.spice
 .include ../circuit/replica.spice
@@ -38,8 +40,8 @@ cadcn outn vss 0.5p
 
 .control
 set num_threads=1
-save outp outn vcm cal_done i(vsup) xdut.m1p xdut.m1n xdut.m2p xdut.m2n
-+ xdut.xs1.xkp.top1 xdut.xs2.xkp.top1 xdut.xs3.xkp.top1
+save outp outn vcm cal_done i(vsup) xdut.xeq.m1p xdut.xeq.m1n xdut.xeq.m2p xdut.xeq.m2n
++ xdut.xeq.xs1.xkp.xb1.top xdut.xeq.xs2.xkp.xb1.top xdut.xeq.xs3.xkp.xb1.top
 tran 1n 42.5u 0 5n
 
 * active power after calibration
@@ -53,8 +55,8 @@ let pd_ua = abs(pd_current) * 1e6
 echo "pd_ua = $&pd_ua"
 
 * held against active common mode, outputs and series-capacitor nodes
-let cm_out1 = (v(xdut.m1p) + v(xdut.m1n)) / 2
-let cm_out2 = (v(xdut.m2p) + v(xdut.m2n)) / 2
+let cm_out1 = (v(xdut.xeq.m1p) + v(xdut.xeq.m1n)) / 2
+let cm_out2 = (v(xdut.xeq.m2p) + v(xdut.xeq.m2n)) / 2
 let cm_out3 = (v(outp) + v(outn)) / 2
 meas tran out1_active avg cm_out1 from=1.1u to=1.3u
 meas tran out1_held avg cm_out1 from=41.1u to=41.3u
@@ -62,12 +64,12 @@ meas tran out2_active avg cm_out2 from=1.1u to=1.3u
 meas tran out2_held avg cm_out2 from=41.1u to=41.3u
 meas tran out3_active avg cm_out3 from=1.1u to=1.3u
 meas tran out3_held avg cm_out3 from=41.1u to=41.3u
-meas tran top1_active avg v(xdut.xs1.xkp.top1) from=1.1u to=1.3u
-meas tran top1_held avg v(xdut.xs1.xkp.top1) from=41.1u to=41.3u
-meas tran top2_active avg v(xdut.xs2.xkp.top1) from=1.1u to=1.3u
-meas tran top2_held avg v(xdut.xs2.xkp.top1) from=41.1u to=41.3u
-meas tran top3_active avg v(xdut.xs3.xkp.top1) from=1.1u to=1.3u
-meas tran top3_held avg v(xdut.xs3.xkp.top1) from=41.1u to=41.3u
+meas tran top1_active avg v(xdut.xeq.xs1.xkp.xb1.top) from=1.1u to=1.3u
+meas tran top1_held avg v(xdut.xeq.xs1.xkp.xb1.top) from=41.1u to=41.3u
+meas tran top2_active avg v(xdut.xeq.xs2.xkp.xb1.top) from=1.1u to=1.3u
+meas tran top2_held avg v(xdut.xeq.xs2.xkp.xb1.top) from=41.1u to=41.3u
+meas tran top3_active avg v(xdut.xeq.xs3.xkp.xb1.top) from=1.1u to=1.3u
+meas tran top3_held avg v(xdut.xeq.xs3.xkp.xb1.top) from=41.1u to=41.3u
 let held_out1_mv = 1000 * abs(out1_held - out1_active)
 let held_out2_mv = 1000 * abs(out2_held - out2_active)
 let held_out3_mv = 1000 * abs(out3_held - out3_active)

@@ -8,7 +8,7 @@ from orceq import bench
 from orceq.datafile import read_ratio
 from orceq.response import boost_db, ripple_db
 
-CIRCUITS = ("orceq", "equalizer", "stage", "kbank", "replica")
+CIRCUITS = ("orceq", "calibrator", "equalizer", "stage", "kbank", "replica")
 AC_CIRCUITS = ("equalizer", "stage", "kbank")
 CODES_100M = (2, 7, 2)
 TOP_CODES = (7, 7, 7)
