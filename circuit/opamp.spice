@@ -33,6 +33,14 @@ xcn x1n zn cap_cmim w=11.5u l=11.5u  $ 200 fF, gm1/Cc for 2.4 GHz
 xrzp zp outp vss rppd w=2u l=2.5u b=0  $ nulling zero near p2
 xrzn zn outn vss rppd w=2u l=2.5u b=0  $ nulling zero near p2
 
+* first-stage bleeders
+* Pull each first-stage node down with a tenth of the pair's branch current. At
+* power-on the outputs start low, so the input common mode starts at vcm/2 and
+* the pair is off; without a pull-down the output PMOS stays off and the op-amp
+* latches with both outputs at vss (seen at slow).
+xblp x1p ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 20 uA, 1 x diode
+xbln x1n ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 20 uA, 1 x diode
+
 * power-down
 xmpd1 ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmpd3 x1p pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

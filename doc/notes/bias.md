@@ -17,3 +17,7 @@ A set-reset latch driven straight from the latch nodes loaded them according to 
 ## vcm at power-on
 
 In the first whole-circuit run every stage output sat at 0 V and vcm at 37 mV. The stage-1 input resistors (16 kOhm a side) load vcm until the op-amps are biased, and the generator's 170 kOhm cannot source the 46 µA that they draw while the outputs are low. With vcm low the input pairs' common mode falls to about half of it, the pairs turn off, and the op-amps stay with their outputs low, which holds vcm down. A follower now drives vcm while the macro is active (two-stage, 20 µA tail, 100 µA output sink, a PMOS output that sources freely). In power-down it is off and a transmission gate connects the generator to vcm, so the held nodes still see the generator's own voltage. The generator's filter capacitor was cut from 1.4 pF to 0.3 pF so that it settles within the calibration wait. Found in the eye bench at tt (schematic); after the fix the three stage outputs settle at 0.741 V with vcm at 0.736 V 800 ns after the supply ramp starts.
+
+## Op-amp latch at power-on
+
+At slow, with vcm already correct, every stage output stayed at 0 V. At power-on the stage outputs start low, so the summing nodes sit near vcm/2 (0.36 V) and the NMOS input pair is off. The first-stage nodes then float at about 0.63 V, where the output PMOS (Vsg 0.45 V at 1.08 V) is off, and the CMFB cannot help because its control only reduces the load current. A bleeder of 20 µA from each first-stage node to vss (a tenth of the pair's branch current) pulls the nodes down until the outputs rise. Found in a transient of the reference and equalizer at slow (schematic); with the bleeders the outputs settle at 0.736 V.
