@@ -10,13 +10,13 @@ xcsn outn cs cap_cmim w=4.5u l=4.5u    $ 30 fF, cancels the sense pole
 
 * bias diode and tail
 xmb1 ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ gm/ID 13, 5 A/m
-xm0 tail ib vss vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=17.36u ps=34.72u  $ 80 uA, 4 x diode
+xm0 tail ib vss vss sg13_lv_nmos w=48u l=0.5u ng=6 ad=8.16p as=10.88p pd=50.72u ps=65.28u  $ 230 uA, 12 x diode
 
 * error amplifier
-xm1 cmc cs tail vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u   $ gm/ID 15, 7 A/m
-xm2 ref vcm tail vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u  $ gm/ID 15, 7 A/m
-xm3 cmc cmc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    $ gm/ID 10, 10 A/m, mirrors into the op-amp loads
-xm4 ref ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    $ balances xm3
+xm1 cmc cs tail vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.68u ps=19.36u   $ gm/ID 11, 15 A/m, loop gain held down for margin
+xm2 ref vcm tail vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.68u ps=19.36u  $ gm/ID 11, 15 A/m, loop gain held down for margin
+xm3 cmc cmc vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u  $ 120 uA, 10 A/m, high gm puts the cmc pole above 1 GHz
+xm4 ref ref vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u  $ balances xm3
 
 * power-down
 xmpd1 ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -6,15 +6,21 @@
 xmb1 ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ gm/ID 13, 5 A/m, L for ro and low leakage
 
 * input pair and tail
-xm0 tail ib vss vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=13.6p as=17p pd=82.72u ps=103.4u  $ 400 uA, 20 x diode
+xm0 tail ib vss vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=13.6p as=17p pd=82.72u ps=103.4u  $ 440 uA, 20 x diode
 xm1 x1p inp tail vss sg13_lv_nmos w=28u l=0.13u ng=4 ad=4.76p as=7.14p pd=29.36u ps=44.04u  $ gm/ID 15, 7 A/m, Cin budget
 xm2 x1n inn tail vss sg13_lv_nmos w=28u l=0.13u ng=4 ad=4.76p as=7.14p pd=29.36u ps=44.04u  $ gm/ID 15, 7 A/m, Cin budget
 
 * First-stage loads take all their current from cmc.
 * A fixed load share latches the op-amp with both outputs at vss, because the
 * input common mode then follows the outputs down and starves the tail.
-xm4p x1p cmc vdd vdd sg13_lv_pmos w=18u l=0.13u ng=2 ad=3.06p as=6.12p pd=18.68u ps=37.36u  $ 180 uA, 4.5 x CMFB diode, gm/ID 10, 9 A/m
-xm4n x1n cmc vdd vdd sg13_lv_pmos w=18u l=0.13u ng=2 ad=3.06p as=6.12p pd=18.68u ps=37.36u  $ 180 uA, 4.5 x CMFB diode, gm/ID 10, 9 A/m
+xm4p x1p cmc vdd vdd sg13_lv_pmos w=26u l=0.13u ng=2 ad=4.42p as=8.84p pd=26.68u ps=53.36u  $ 260 uA, 2.2 x CMFB diode, gm/ID 10, 10 A/m
+xm4n x1n cmc vdd vdd sg13_lv_pmos w=26u l=0.13u ng=2 ad=4.42p as=8.84p pd=26.68u ps=53.36u  $ 260 uA, 2.2 x CMFB diode, gm/ID 10, 10 A/m
+
+* Sink a fixed current from each first-stage output.
+* With the input pair starved (outputs and inputs low at power-up) the CMFB then
+* still pulls x1 down through the loads, so the op-amp leaves that state.
+xm8p x1p ib vss vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 55 uA, 2 x diode, drain CLM counted
+xm8n x1n ib vss vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 55 uA, 2 x diode, drain CLM counted
 
 * Cross-couple a small PMOS pair to cancel part of the x1 conductance for gain.
 * Keep its gm well below the total x1 conductance, because a larger pair latches.
@@ -22,16 +28,21 @@ xm5p x1p x1n vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps
 xm5n x1n x1p vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ gm 0.2 mS, 60% of x1 conductance
 
 * output stage
-xm6p outp x1p vdd vdd sg13_lv_pmos w=140u l=0.13u ng=14 ad=23.8p as=27.2p pd=144.8u ps=165.4u  $ gm/ID 10, 9 A/m, 1.2 mA
-xm6n outn x1n vdd vdd sg13_lv_pmos w=140u l=0.13u ng=14 ad=23.8p as=27.2p pd=144.8u ps=165.4u  $ gm/ID 10, 9 A/m, 1.2 mA
-xm7p outp ib vss vss sg13_lv_nmos w=240u l=0.5u ng=24 ad=40.8p as=44.2p pd=248.2u ps=268.8u  $ 1.2 mA, 60 x diode
-xm7n outn ib vss vss sg13_lv_nmos w=240u l=0.5u ng=24 ad=40.8p as=44.2p pd=248.2u ps=268.8u  $ 1.2 mA, 60 x diode
+xm6p outp x1p vdd vdd sg13_lv_pmos w=140u l=0.13u ng=14 ad=23.8p as=27.2p pd=144.8u ps=165.4u  $ gm/ID 10.5, 9 A/m, 1.23 mA
+xm6n outn x1n vdd vdd sg13_lv_pmos w=140u l=0.13u ng=14 ad=23.8p as=27.2p pd=144.8u ps=165.4u  $ gm/ID 10.5, 9 A/m, 1.23 mA
+xm7p outp ibo vss vss sg13_lv_nmos w=176u l=0.5u ng=22 ad=29.92p as=32.64p pd=182.2u ps=198.8u  $ 1.23 mA, 44 x diode, drain CLM counted
+xm7n outn ibo vss vss sg13_lv_nmos w=176u l=0.5u ng=22 ad=29.92p as=32.64p pd=182.2u ps=198.8u  $ 1.23 mA, 44 x diode, drain CLM counted
 
 * Miller compensation
-xcp x1p zp cap_cmim w=11.5u l=11.5u  $ 200 fF, gm1/Cc for 2.4 GHz
-xcn x1n zn cap_cmim w=11.5u l=11.5u  $ 200 fF, gm1/Cc for 2.4 GHz
+xcp x1p zp cap_cmim w=7.5u l=7.5u  $ 85 fF, with the xm6 overlap |A|*f of 2.4 GHz
+xcn x1n zn cap_cmim w=7.5u l=7.5u  $ 85 fF, with the xm6 overlap |A|*f of 2.4 GHz
 xrzp zp outp vss rppd w=2u l=2.5u b=0  $ nulling zero near p2
 xrzn zn outn vss rppd w=2u l=2.5u b=0  $ nulling zero near p2
+
+* Feed the output sinks through a resistor.
+* Above about 20 MHz their shared gate then follows the output common mode through
+* Cgd, which damps the common-mode loop; differential signals cancel on it.
+xrg ib ibo vss rppd w=1u l=20u b=0  $ 5 kOhm, with the xm7 gates a 20 MHz corner
 
 * power-down
 xmpd1 ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -1,6 +1,6 @@
 * Orceq equalizer stage
 
-.subckt stage inp inn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 ibo ibc pd pdb vdd vss ri=4k ra=2.8k rb=1.2k rt=1k cn=1p cf=50f
+.subckt stage_network inp inn sump sumn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss ri=4k ra=2.8k rb=1.2k rt=1k cn=1p cf=50f
 .param wr=2u
 .param lri={(ri - 2*35e-6/wr)*(wr+0.006u)/260}
 .param lra={(ra - 2*35e-6/wr)*(wr+0.006u)/260}
@@ -25,10 +25,6 @@ xkn tn k0 k1 k2 c0 c1 c2 c3 c4 vcm pd pdb vdd vss kbank rt={rt} cn={cn}
 xcfp outp sump cap_cmim w={scf} l={scf}
 xcfn outn sumn cap_cmim w={scf} l={scf}
 
-* amplifier and common-mode loop
-xamp sumn sump outp outn cmc ibo pd pdb vdd vss opamp
-xcm outp outn vcm cmc ibc pd pdb vdd vss cmfb
-
 * power-down holds on the outputs
 xhpn outp pd vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhpp outp pdb vcm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -43,4 +39,12 @@ cwt2 tn vss 5f
 cwo1 outp vss 10f
 cwo2 outn vss 10f
 
+.ends stage_network
+
+* The stability bench opens the loop between the amplifier and the network.
+.subckt stage inp inn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 ibo ibc pd pdb vdd vss ri=4k ra=2.8k rb=1.2k rt=1k cn=1p cf=50f
+xnet inp inn sump sumn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss stage_network
++ ri={ri} ra={ra} rb={rb} rt={rt} cn={cn} cf={cf}
+xamp sumn sump outp outn cmc ibo pd pdb vdd vss opamp
+xcm outp outn vcm cmc ibc pd pdb vdd vss cmfb
 .ends stage
