@@ -41,6 +41,6 @@ The margin is the angle between the loop gain and −180° at each 0 dB crossing
 ## Open points
 
 - The current is 4.69 mA at fast, because the constant-gm reference gives more current there. The budget is set at typical only.
-- The linear output swing and the output PMOS Vsd at the swing peak are not measured yet.
+- The linear output swing has no bench yet. A DC sweep of a full stage 3 at k code 0 into 0.5 pF per side, run once outside signoff, showed the incremental gain falling from 0.983 at zero to 0.978 at ±0.3 V per side at tt, and from 0.986 to 0.976 at slow. The output PMOS Vsd at the swing peak is not printed yet.
 - Per-stage sizes (about 0.9, 1.6 and 3.3 mA) are not done. Every stage uses the stage-3 size.
 - At k code 0 the k bank still loads the T node with about 0.3 pF through RT, because each floating bottom plate carries the branch switch's drain junction and the enabled segment switches' gate capacitance. The feedback factor of stage 3 falls from 0.5 to about 0.26 at 300 MHz, which lowers the loop crossover and the closed-loop bandwidth at code 0.
