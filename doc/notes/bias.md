@@ -20,4 +20,4 @@ In the first whole-circuit run every stage output sat at 0 V and vcm at 37 mV. T
 
 ## Op-amp latch at power-on
 
-At slow, with vcm already correct, every stage output stayed at 0 V. At power-on the stage outputs start low, so the summing nodes sit near vcm/2 (0.36 V) and the NMOS input pair is off. The first-stage nodes then float at about 0.63 V, where the output PMOS (Vsg 0.45 V at 1.08 V) is off, and the CMFB cannot help because its control only reduces the load current. A bleeder of 20 µA from each first-stage node to vss (a tenth of the pair's branch current) pulls the nodes down until the outputs rise. Found in a transient of the reference and equalizer at slow (schematic); with the bleeders the outputs settle at 0.736 V.
+At slow, with vcm already correct, every stage output stayed at 0 V. At power-on the stage outputs start low, so the summing nodes sit near vcm/2 (0.36 V) and the NMOS input pair is off. The first-stage nodes then float at about 0.63 V, where the output PMOS (Vsg 0.45 V at 1.08 V) is off, and the CMFB cannot help because its control only reduces the load current. A sink from each first-stage node to vss pulls the nodes down until the outputs rise. Found in a transient of the reference and equalizer at slow (schematic); a 20 µA sink already brought the outputs to 0.736 V, and the op-amp now carries 55 µA sinks (see the op-amp notes).
