@@ -18,12 +18,12 @@ vgnd vss 0 0
 * The pin's NAND2 blocks the clock in power-down, so only the pin capacitance
 * would switch. The clock restarts 300 ns before pd falls for the current window.
 vclkraw clk_run 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
-vclkgate clk_gate 0 pwl(0 1 1.4u 1 1.401u 0 41.0u 0 41.001u 1)
+vclkgate clk_gate 0 pwl(0 1 1.4u 1 1.401u 0 31.0u 0 31.001u 1)
 bclk clk_source 0 v = v(clk_run) * v(clk_gate)
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 300n 0 301n {vdd})
 rrst rst_source rst_n 1k
-vpd pd_source 0 pwl(0 0 1.3u 0 1.301u {vdd} 41.3u {vdd} 41.301u 0)
+vpd pd_source 0 pwl(0 0 1.3u 0 1.301u {vdd} 31.3u {vdd} 31.301u 0)
 rpd pd_source pd 1k
 
 * 0.25 V differential DC input on vcm
@@ -40,17 +40,19 @@ cadcn outn vss 0.5p
 
 .control
 set num_threads=1
-save outp outn vcm cal_done i(vsup) xdut.xeq.m1p xdut.xeq.m1n xdut.xeq.m2p xdut.xeq.m2n
-+ xdut.xeq.xs1.xkp.xb1.top xdut.xeq.xs2.xkp.xb1.top xdut.xeq.xs3.xkp.xb1.top
-tran 1n 42.5u 0 5n
+save vdd outp outn vcm cal_done i(vsup) xdut.xeq.m1p xdut.xeq.m1n xdut.xeq.m2p xdut.xeq.m2n
++ xdut.xeq.xs1.xnet.xkp.xb2.top xdut.xeq.xs1.xnet.xkn.xb2.top xdut.xeq.xs2.xnet.xkp.xb2.top
++ xdut.xeq.xs2.xnet.xkn.xb2.top xdut.xeq.xs3.xnet.xkp.xb2.top xdut.xeq.xs3.xnet.xkn.xb2.top
+tran 1n 32.5u 0 10n
 
 * active power after calibration
-meas tran active_current avg i(vsup) from=1.1u to=1.3u
-let active_mw = abs(active_current) * {vdd} * 1000
+let supply_power = -v(vdd) * i(vsup)
+meas tran active_power avg supply_power from=1.1u to=1.3u
+let active_mw = abs(active_power) * 1000
 echo "active_mw = $&active_mw"
 
 * power-down current with the clock running
-meas tran pd_current avg i(vsup) from=41.1u to=41.3u
+meas tran pd_current avg i(vsup) from=31.1u to=31.3u
 let pd_ua = abs(pd_current) * 1e6
 echo "pd_ua = $&pd_ua"
 
@@ -58,18 +60,21 @@ echo "pd_ua = $&pd_ua"
 let cm_out1 = (v(xdut.xeq.m1p) + v(xdut.xeq.m1n)) / 2
 let cm_out2 = (v(xdut.xeq.m2p) + v(xdut.xeq.m2n)) / 2
 let cm_out3 = (v(outp) + v(outn)) / 2
+let cm_top1 = (v(xdut.xeq.xs1.xnet.xkp.xb2.top) + v(xdut.xeq.xs1.xnet.xkn.xb2.top)) / 2
+let cm_top2 = (v(xdut.xeq.xs2.xnet.xkp.xb2.top) + v(xdut.xeq.xs2.xnet.xkn.xb2.top)) / 2
+let cm_top3 = (v(xdut.xeq.xs3.xnet.xkp.xb2.top) + v(xdut.xeq.xs3.xnet.xkn.xb2.top)) / 2
 meas tran out1_active avg cm_out1 from=1.1u to=1.3u
-meas tran out1_held avg cm_out1 from=41.1u to=41.3u
+meas tran out1_held avg cm_out1 from=31.1u to=31.3u
 meas tran out2_active avg cm_out2 from=1.1u to=1.3u
-meas tran out2_held avg cm_out2 from=41.1u to=41.3u
+meas tran out2_held avg cm_out2 from=31.1u to=31.3u
 meas tran out3_active avg cm_out3 from=1.1u to=1.3u
-meas tran out3_held avg cm_out3 from=41.1u to=41.3u
-meas tran top1_active avg v(xdut.xeq.xs1.xkp.xb1.top) from=1.1u to=1.3u
-meas tran top1_held avg v(xdut.xeq.xs1.xkp.xb1.top) from=41.1u to=41.3u
-meas tran top2_active avg v(xdut.xeq.xs2.xkp.xb1.top) from=1.1u to=1.3u
-meas tran top2_held avg v(xdut.xeq.xs2.xkp.xb1.top) from=41.1u to=41.3u
-meas tran top3_active avg v(xdut.xeq.xs3.xkp.xb1.top) from=1.1u to=1.3u
-meas tran top3_held avg v(xdut.xeq.xs3.xkp.xb1.top) from=41.1u to=41.3u
+meas tran out3_held avg cm_out3 from=31.1u to=31.3u
+meas tran top1_active avg cm_top1 from=1.1u to=1.3u
+meas tran top1_held avg cm_top1 from=31.1u to=31.3u
+meas tran top2_active avg cm_top2 from=1.1u to=1.3u
+meas tran top2_held avg cm_top2 from=31.1u to=31.3u
+meas tran top3_active avg cm_top3 from=1.1u to=1.3u
+meas tran top3_held avg cm_top3 from=31.1u to=31.3u
 let held_out1_mv = 1000 * abs(out1_held - out1_active)
 let held_out2_mv = 1000 * abs(out2_held - out2_active)
 let held_out3_mv = 1000 * abs(out3_held - out3_active)
