@@ -7,15 +7,13 @@ import sys
 from pathlib import Path
 
 from orceq.datafile import DataError, read_ratio
+from orceq.bench import stage_parameters
 from orceq.pole import branch_pole
 
 ROOT = Path.cwd()
-STAGES = [
-    # rt, cn, k code, target wp1 in Hz
-    ("11.43k", "3.48p", 2, 4e6),
-    ("1.68k", "1.053p", 7, 90e6),
-    ("2.333k", "0.568p", 2, 120e6),
-]
+# k code and wp1 target in Hz of each stage; rt and cn come from the equalizer netlist
+SETTINGS = [(2, 4e6), (7, 90e6), (2, 120e6)]
+STAGES = [(stage["rt"], stage["cn"], code, target) for stage, (code, target) in zip(stage_parameters(), SETTINGS)]
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 

@@ -96,3 +96,16 @@ def read_code(text):
     if code is None or code != int(code) or not 0 <= code <= 31:
         raise BenchError(f"no calibrated code read: {code}")
     return int(code)
+
+
+def stage_parameters():
+    """Each stage's parameters as circuit/equalizer.spice sets them, in stage order."""
+    text = (ROOT / "circuit" / "equalizer.spice").read_text().replace("\n+", " ")
+    stages = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("xs") and "stage" in words:
+            stages.append(dict(word.split("=", 1) for word in words if "=" in word))
+    if len(stages) != 3 or any(not {"rt", "cn"} <= set(stage) for stage in stages):
+        raise BenchError(f"circuit/equalizer.spice: expected three stage lines with rt and cn, found {stages}")
+    return stages
