@@ -8,7 +8,6 @@ from orceq import bench
 from orceq.datafile import read_ratio
 from orceq.response import boost_db, ripple_db
 
-CIRCUITS = ("orceq", "calibrator", "equalizer", "stage", "kbank", "replica")
 AC_CIRCUITS = ("equalizer", "stage", "kbank")
 CODES_100M = (2, 7, 2)
 TOP_CODES = (7, 7, 7)
@@ -87,12 +86,8 @@ def k_alters(codes, supply):
 def main():
     supply = bench.vdd()
 
-    # calibrate the whole macro
-    deck = "Orceq calibration\n.option num_threads=1\n" + bench.includes() + f".param vdd={supply}\n"
-    deck += "\n".join(bench.circuit(name) for name in CIRCUITS)
-    deck += (bench.ROOT / "benches" / "codes_100m.spice").read_text()
-    deck += (bench.ROOT / "benches" / "calibration.spice").read_text() + "\n.end\n"
-    code = bench.read_code(bench.run(deck, "calibration"))
+    # calibrate
+    code = bench.calibrate()
     print(f"code_calibrated = {code}")
 
     # run .ac at the tied code

@@ -20,11 +20,15 @@ def folder():
 
 
 def includes():
-    """Lines that load the corner's models and the cells under test."""
+    """Lines that load the corner's models, the cells under test and the kit's standard cells."""
     try:
-        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    if not cells.exists():
+        raise BenchError(f"{cells} is missing")
+    return f'.include "{header}"\n.include "{netlist}"\n.include "{cells}"\n'
 
 
 def vdd():
@@ -109,3 +113,11 @@ def stage_parameters():
     if len(stages) != 3 or any(not {"rt", "cn"} <= set(stage) for stage in stages):
         raise BenchError(f"circuit/equalizer.spice: expected three stage lines with rt and cn, found {stages}")
     return stages
+
+
+def calibrate():
+    """Run the power-on calibration of the reference and calibrator, and return the code it settles on."""
+    deck = "Orceq power-on calibration\n.option num_threads=1\n" + includes() + f".param vdd={vdd()}\n"
+    deck += "\n".join(circuit(name) for name in ("calibrator", "replica"))
+    deck += (ROOT / "benches" / "calibration.spice").read_text()
+    return read_code(run(deck, "calibration"))
