@@ -5,9 +5,9 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv logic test signoff eye sim clean
+.PHONY: all venv logic model test signoff eye sim clean
 
-all: venv logic
+all: venv logic model
 
 # Python environment for the measurements and tests
 venv: $(VENV)/.done
@@ -21,6 +21,12 @@ logic: build/cal_sar.vvp
 build/cal_sar.vvp: rtl/cal_sar.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# Stage model compiled for ngspice
+model: build/orceq_stage.osdi
+build/orceq_stage.osdi: model/orceq_stage.va
+	mkdir -p build
+	openvaf $< -o $@
 
 test: venv
 	$(PY) -m pytest -q tests
