@@ -7,7 +7,7 @@ import sys
 from orceq import bench
 from orceq.datafile import read_wrdata
 from orceq.stagemodel import (ModelError, capacitance, instance_parameters, logical_lines, resistance,
-                              two_pole, unit_branch)
+                              spice_number, two_pole, unit_branch)
 
 K_CODES = (2, 7, 2)
 CODE = 16
@@ -92,8 +92,10 @@ def blocks_deck(supply, stages, probed, half):
             load = "\n".join(f"cl{stage}{side} o{stage}{side} vss {ADC}" for side in "pn")
         lines.append(f"""
 * stage {stage}, loaded by the next stage's input
-vi{stage}p i{stage}p vcm dc 0 ac 0.5
-vi{stage}n i{stage}n vcm dc 0 ac -0.5
+* Start the outputs near vcm, since the operating point with both outputs low also solves.
+.nodeset v(o{stage}p)={0.6 * supply:.3f} v(o{stage}n)={0.6 * supply:.3f} v(xs{stage}.{first})={0.6 * supply:.3f} v(xs{stage}.{second})={0.6 * supply:.3f}
+vi{stage}p i{stage}p vground dc 0 ac 0.5
+vi{stage}n i{stage}n vground dc 0 ac -0.5
 xs{stage} i{stage}p i{stage}n o{stage}p o{stage}n vcm {k} {codes} ib{2 * stage - 1} ib{2 * stage} pd pdb vdd vss stage_probed {params}
 {load}
 
@@ -149,7 +151,7 @@ vpd pd 0 0
 vpdb pdb 0 {supply}
 xbias ib1 ib2 ib3 ib4 ib5 ib6 vcm pd pdb vdd vss bias
 
-* Stand in for the next stage's summing node and the branch drive with a follower of vcm.
+* Stand in for the stage inputs, the next stage's summing node and the branch drive with a follower of vcm.
 * Loads returned to vcm itself pull the generator down, and the operating point then has every output low.
 evground vground 0 vcm 0 1
 
@@ -172,8 +174,17 @@ def complex_figure(found, name):
         raise bench.BenchError(f"the blocks deck printed no {name}") from None
 
 
-def extract(found, branches):
-    """Each stage's model parameters from the blocks deck's figures."""
+def pole_freq(values):
+    """The stage's boost pole at nominal values."""
+    return 1 / (2 * math.pi * spice_number(values["rt"]) * spice_number(values["cn"]))
+
+
+def extract(found, branches, nominal):
+    """Each stage's model parameters from the blocks deck's figures.
+
+    Each branch is fitted from a quarter of its pole frequency up. Below that the disabled branches'
+    off switches leak at fast, which a lossless fit cannot follow and the band does not need.
+    """
     stages = []
     for stage, code in enumerate(K_CODES, start=1):
         values = two_pole(complex_figure(found, f"gain{stage}_low"), complex_figure(found, f"gain{stage}_high"), GAIN_HIGH)
@@ -185,7 +196,8 @@ def extract(found, branches):
         values["cf"] = capacitance(complex_figure(found, f"cf{stage}"), PASSIVES)
         freq, columns = branches
         impedance = columns[f"resistance{stage}"] + 1j * columns[f"reactance{stage}"]
-        values["rt"], values["c"], values["cpt"], values["ct"] = unit_branch(freq, impedance, code)
+        band = freq >= pole_freq(nominal[stage - 1]) / 4 * 0.99
+        values["rt"], values["c"], values["cpt"], values["ct"] = unit_branch(freq[band], impedance[band], code)
         values["k"] = code
         stages.append(values)
     return stages
@@ -284,7 +296,7 @@ def main():
     found = bench.figures(bench.run(deck, "blocks"))
     names, columns = read_wrdata(bench.folder() / "branches.dat")
     branches = (columns[0], dict(zip(names[1:], columns[1:])))
-    stages = extract(found, branches)
+    stages = extract(found, branches, nominal)
     for stage, values in enumerate(stages, start=1):
         print(f"stage{stage}_a0_db = {20 * math.log10(values['a0']):.3f}")
         print(f"stage{stage}_gbw_200m_ghz = {values['gbw_200m'] / 1e9:.3f}")

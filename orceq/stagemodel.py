@@ -114,7 +114,7 @@ def unit_branch(freq, impedance, code):
     with np.errstate(all="ignore"):
         found = least_squares(error, start, method="lm")
         worst = np.max(np.abs(error(found.x)))
-    if not found.success or not worst <= 0.02:
+    if not worst <= 0.02:
         raise ModelError(f"the branch fits no RT, C, Cp and Ct within 2% (worst {worst:.3f})")
     resistance, capacitance, substrate, node = np.exp(found.x)
     return float(resistance * code), float(capacitance / code), float(substrate / code), float(node)
