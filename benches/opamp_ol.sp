@@ -130,7 +130,9 @@ let ugf_ghz = ugf / 1e9
 let dc_gain_db = gaindb[0]
 let own_pm_deg = 180 + phc
 let cin_ff = cinf * 1e15
-let tail_vds = op1.v(xamp.tail)
+let tail_vds = op1.v(xamp.tail) - op1.v(xamp.foot)
+let head_drop_mv = (op1.v(vdda) - op1.v(xamp.head)) * 1000
+let foot_mv = op1.v(xamp.foot) * 1000
 let idd_ma = (-op1.i(vdda) + 40e-6) * 1000
 echo "gbw_ghz = $&gbw_ghz"
 echo "ugf_ghz = $&ugf_ghz"
@@ -138,6 +140,8 @@ echo "dc_gain_db = $&dc_gain_db"
 echo "own_pm_deg = $&own_pm_deg"
 echo "cin_ff = $&cin_ff"
 echo "tail_vds = $&tail_vds"
+echo "head_drop_mv = $&head_drop_mv"
+echo "foot_mv = $&foot_mv"
 echo "idd_ma = $&idd_ma"
 quit 0
 .endc

@@ -9,8 +9,8 @@ xcsp outp cs cap_cmim w=4.5u l=4.5u    $ 30 fF, cancels the sense pole
 xcsn outn cs cap_cmim w=4.5u l=4.5u    $ 30 fF, cancels the sense pole
 
 * bias diode and tail
-xmb1 ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ gm/ID 13, 5 A/m
-xm0 tail ib vss vss sg13_lv_nmos w=48u l=0.5u ng=6 ad=8.16p as=10.88p pd=50.72u ps=65.28u  $ 230 uA, 12 x diode
+xmb1 ib ib foot vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ gm/ID 13, 5 A/m
+xm0 tail ib foot vss sg13_lv_nmos w=48u l=0.5u ng=6 ad=8.16p as=10.88p pd=50.72u ps=65.28u  $ 230 uA, 12 x diode
 
 * error amplifier
 xm1 cmc cs tail vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.68u ps=19.36u   $ gm/ID 11, 15 A/m, loop gain held down for margin
@@ -19,6 +19,8 @@ xm3 cmc cmc vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u 
 xm4 ref ref vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u  $ balances xm3
 
 * power-down
+* Open the tail's source, or it leaks 0.7 uA at fast.
+xmfoot foot pdb vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  $ 43 Ohm, 10 mV at 230 uA
 xmpd1 ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmpd2 cmc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmpd3 ref pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

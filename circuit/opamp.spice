@@ -3,10 +3,10 @@
 .subckt opamp inp inn outp outn cmc ib pd pdb vdd vss
 
 * bias diode
-xmb1 ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ gm/ID 13, 5 A/m, L for ro and low leakage
+xmb1 ib ib foot vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ gm/ID 13, 5 A/m, L for ro and low leakage
 
 * input pair and tail
-xm0 tail ib vss vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=13.6p as=17p pd=82.72u ps=103.4u  $ 440 uA, 20 x diode
+xm0 tail ib foot vss sg13_lv_nmos w=80u l=0.5u ng=8 ad=13.6p as=17p pd=82.72u ps=103.4u  $ 440 uA, 20 x diode
 xm1 x1p inp tail vss sg13_lv_nmos w=28u l=0.13u ng=4 ad=4.76p as=7.14p pd=29.36u ps=44.04u  $ gm/ID 15, 7 A/m, Cin budget
 xm2 x1n inn tail vss sg13_lv_nmos w=28u l=0.13u ng=4 ad=4.76p as=7.14p pd=29.36u ps=44.04u  $ gm/ID 15, 7 A/m, Cin budget
 
@@ -19,8 +19,8 @@ xm4n x1n cmc vdd vdd sg13_lv_pmos w=26u l=0.13u ng=2 ad=4.42p as=8.84p pd=26.68u
 * Sink a fixed current from each first-stage output.
 * With the input pair starved (outputs and inputs low at power-up) the CMFB then
 * still pulls x1 down through the loads, so the op-amp leaves that state.
-xm8p x1p ib vss vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 55 uA, 2 x diode, drain CLM counted
-xm8n x1n ib vss vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 55 uA, 2 x diode, drain CLM counted
+xm8p x1p ib foot vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 55 uA, 2 x diode, drain CLM counted
+xm8n x1n ib foot vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 55 uA, 2 x diode, drain CLM counted
 
 * Cross-couple a small PMOS pair to cancel part of the x1 conductance for gain.
 * Keep its gm well below the total x1 conductance, because a larger pair latches.
@@ -28,10 +28,10 @@ xm5p x1p x1n vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps
 xm5n x1n x1p vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ gm 0.2 mS, 60% of x1 conductance
 
 * output stage
-xm6p outp x1p vdd vdd sg13_lv_pmos w=140u l=0.13u ng=14 ad=23.8p as=27.2p pd=144.8u ps=165.4u  $ gm/ID 10.5, 9 A/m, 1.23 mA
-xm6n outn x1n vdd vdd sg13_lv_pmos w=140u l=0.13u ng=14 ad=23.8p as=27.2p pd=144.8u ps=165.4u  $ gm/ID 10.5, 9 A/m, 1.23 mA
-xm7p outp ibo vss vss sg13_lv_nmos w=176u l=0.5u ng=22 ad=29.92p as=32.64p pd=182.2u ps=198.8u  $ 1.23 mA, 44 x diode, drain CLM counted
-xm7n outn ibo vss vss sg13_lv_nmos w=176u l=0.5u ng=22 ad=29.92p as=32.64p pd=182.2u ps=198.8u  $ 1.23 mA, 44 x diode, drain CLM counted
+xm6p outp x1p head vdd sg13_lv_pmos w=140u l=0.13u ng=14 ad=23.8p as=27.2p pd=144.8u ps=165.4u  $ gm/ID 10.5, 9 A/m, 1.23 mA
+xm6n outn x1n head vdd sg13_lv_pmos w=140u l=0.13u ng=14 ad=23.8p as=27.2p pd=144.8u ps=165.4u  $ gm/ID 10.5, 9 A/m, 1.23 mA
+xm7p outp ibo foot vss sg13_lv_nmos w=176u l=0.5u ng=22 ad=29.92p as=32.64p pd=182.2u ps=198.8u  $ 1.23 mA, 44 x diode, drain CLM counted
+xm7n outn ibo foot vss sg13_lv_nmos w=176u l=0.5u ng=22 ad=29.92p as=32.64p pd=182.2u ps=198.8u  $ 1.23 mA, 44 x diode, drain CLM counted
 
 * Miller compensation
 xcp x1p zp cap_cmim w=7.5u l=7.5u  $ 85 fF, with the xm6 overlap |A|*f of 2.4 GHz
@@ -45,6 +45,16 @@ xrzn zn outn vss rppd w=2u l=2.5u b=0  $ nulling zero near p2
 xrg ib ibo vss rppd w=1u l=20u b=0  $ 5 kOhm, with the xm7 gates a 20 MHz corner
 
 * power-down
+* The held outputs are the drains of the off output devices, and their leakage
+* flows into the 170 kOhm vcm generator. Each output branch gets a stacked switch,
+* head above and foot below, shared by both sides so differential currents cancel.
+* The tail, bleeders and bias diode share the foot, which keeps their mirror exact.
+xmhead head pd vdd vdd sg13_lv_pmos w=240u l=0.13u ng=24 ad=40.8p as=44.2p pd=248.16u ps=268.84u  $ 9 Ohm, 22 mV at 2.5 mA
+xmfoot foot pdb vss vss sg13_lv_nmos w=160u l=0.13u ng=16 ad=27.2p as=30.6p pd=164.8u ps=185.4u  $ 4 Ohm, 12 mV at 3 mA
+* Join head and foot in power-down: both settle near mid-supply, so each off output
+* device sees its gate 0.6 V beyond cut-off. Plain stacks still leaked 0.11 uA net.
+xmlinkn head pd foot vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ carries only leakage
+xmlinkp foot pdb head vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ carries only leakage
 xmpd1 ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmpd3 x1p pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmpd4 x1n pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -55,5 +65,7 @@ cwx1n x1n vss 3f
 cwop outp vss 5f
 cwon outn vss 5f
 cwtail tail vss 2f
+cwhead head vss 5f
+cwfoot foot vss 5f
 
 .ends opamp
