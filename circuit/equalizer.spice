@@ -5,11 +5,11 @@
 
 * stages, 4, 90 and 120 MHz boost poles
 xs1 inp inn m1p m1n vcm k1_0 k1_1 k1_2 code_0 code_1 code_2 code_3 code_4 ib1 ib2 pd pdb vdd vss stage
-+ ri=16k ra=8k rb=8k rt=11.43k cn=3.48p cf=50f
++ ri=16k ra=8k rb=8k rt=11.43k cn=3.48p cf=50f size=0.27
 xs2 m1p m1n m2p m2n vcm k2_0 k2_1 k2_2 code_0 code_1 code_2 code_3 code_4 ib3 ib4 pd pdb vdd vss stage
-+ ri=4k ra=2.8k rb=1.2k rt=1.68k cn=1.053p cf=50f
++ ri=4k ra=2.8k rb=1.2k rt=1.68k cn=1.053p cf=50f size=1
 xs3 m2p m2n outp outn vcm k3_0 k3_1 k3_2 code_0 code_1 code_2 code_3 code_4 ib5 ib6 pd pdb vdd vss stage
-+ ri=4k ra=2.8k rb=1.2k rt=2.333k cn=0.568p cf=50f
++ ri=4k ra=2.8k rb=1.2k rt=2.333k cn=0.568p cf=50f size=1
 
 * wire loads
 cw1 m1p vss 15f

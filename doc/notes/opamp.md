@@ -1,6 +1,10 @@
 # Op-amp and CMFB design notes
 
-The op-amp is a two-stage Miller amplifier with an NMOS input pair, PMOS loads driven by the CMFB (cmc), PMOS common-source outputs and NMOS output sinks. One size serves all three stages for now, sized for stage 3. The CMFB senses the outputs through 40 kOhm rhigh resistors and drives the first-stage loads through a diode mirror.
+The op-amp is a two-stage Miller amplifier with an NMOS input pair, PMOS loads driven by the CMFB (cmc), PMOS common-source outputs and NMOS output sinks. The CMFB senses the outputs through 40 kOhm rhigh resistors and drives the first-stage loads through a diode mirror.
+
+Both subcircuits take a size parameter (1 is the stage-3 size). It scales every current-carrying width, the Miller capacitor in proportion and the nulling and gate resistors inversely; the bias diodes, clamps and the head-to-foot link stay fixed. Stage 1 uses 0.27 and stages 2 and 3 use 1 (see the failures below).
+
+In power-down a PMOS head switch sits between vdd and the output PMOS sources, and an NMOS foot switch between vss and the sources of the output sinks, the tail, the bleeders and the bias diode. A small transmission gate joins head and foot in power-down. The CMFB has its own foot switch under its tail and diode.
 
 ## Figures
 
@@ -8,17 +12,20 @@ Run `signoff sim signoff/orceq.toml opamp_ol --corner tt` (also slow and fast) f
 
 | Figure | tt | slow | fast | Budget |
 |---|---|---|---|---|
-| \|A\|·f at 200 MHz (GHz) | 2.47 | 2.06 | 3.17 | ≥ 2.0 at slow, about 2.4 at tt |
-| \|A\| = 1 crossing (GHz) | 1.72 | 1.47 | 2.14 | printed only |
-| DC gain with the stage-3 load (dB) | 41.9 | 44.1 | 40.6 | ≥ 30 |
-| own phase margin at NG 2 (deg) | 76.2 | 76.6 | 79.0 | ≥ 60 |
-| input capacitance per side (fF) | 45.7 | 44.7 | 47.4 | ≤ 50 |
-| input-pair tail Vds (V) | 0.169 | 0.128 | 0.217 | printed only |
-| op-amp and CMFB current with both bias inputs (mA) | 3.28 | 2.54 | 4.69 | ≤ 3.5 at tt |
-| worst differential margin, every stage and code (deg) | 76.3 | 76.6 | 79.0 | ≥ 45 |
-| worst common-mode margin, every stage (deg) | 55.8 | 58.1 | 50.7 | ≥ 45 |
+| \|A\|·f at 200 MHz (GHz) | 2.52 | 2.07 | 3.26 | ≥ 2.0 at slow, about 2.4 at tt |
+| \|A\| = 1 crossing (GHz) | 1.74 | 1.47 | 2.20 | printed only |
+| DC gain with the stage-3 load (dB) | 42.3 | 45.4 | 40.4 | ≥ 30 |
+| own phase margin at NG 2 (deg) | 76.8 | 76.1 | 80.5 | ≥ 60 |
+| input capacitance per side (fF) | 46.4 | 45.0 | 48.7 | ≤ 50 |
+| input-pair tail Vds above the foot (V) | 0.195 | 0.135 | 0.279 | printed only |
+| head switch drop (mV) | 21.5 | 22.1 | 23.8 | printed only |
+| foot switch rise (mV) | 11.6 | 10.5 | 17.6 | printed only |
+| op-amp and CMFB current with both bias inputs (mA) | 3.35 | 2.55 | 4.91 | ≤ 3.5 at tt |
+| worst differential margin, every stage and code (deg) | 77.0 | 76.2 | 80.6 | ≥ 45 |
+| worst common-mode margin, every stage (deg) | 60.3 | 63.0 | 55.5 | ≥ 45 |
+| stage 1 (size 0.27) worst wt/NG against 2·wp1 = 8 MHz | 176 | 133 | 252 | printed only |
 
-At slow the closed-loop pole wt/NG at the top k code is 187 MHz in stage 2 (2·wp1 = 180 MHz) and 246 MHz in stage 3 (240 MHz), so both stages clear it with little room.
+Equalizer supply current at typical with stage 1 at size 0.27: 7.6 mA (10.3 mA with every stage at size 1). At slow the closed-loop pole wt/NG at the top k code is 187 MHz in stage 2 (2·wp1 = 180 MHz) and 246 MHz in stage 3 (240 MHz), so both stages clear it with little room.
 
 ## Stability bench
 
@@ -38,9 +45,27 @@ The margin is the angle between the loop gain and −180° at each 0 dB crossing
 
 **Common-mode offset of up to 105 mV at fast.** A CMFB pair with a lower gain (4 µm by 0.5 µm) left the mirrors' systematic imbalance uncorrected. The 8 µm pair keeps the output common mode within 5 to 18 mV of vcm across the corners.
 
+**Held common mode pulled down in power-down.** With pd high the off output sinks (176 µm at L = 0.5 µm, gate at 0 V) leaked about 3 µA each out of the held outputs at fast, against 0.26 µA into them from the off output PMOS. The 170 kOhm generator then held vcm at 31 mV, and the op-amp tails and the CMFB tail (also L = 0.5 µm, the kit's leakiest length) drew 7.3 µA more from vdd. A plain stack (head and foot switches, off) cut the net leakage to 0.11 µA, still about 19 mV at fast, because the off head switch leaves its node only 38 mV below vdd. Joining head and foot in power-down puts both near 0.72 V, so each off output device sees its gate about 0.6 V beyond cut-off: the net leakage into the held nodes is 3 nA at fast.
+
+**Stage 2 at size 0.48 short of its closed-loop bandwidth.** Scaling the whole op-amp to 1.6 mA keeps gm1/Cc, but the second stage then gains less into stage 3's input, so |A|·f at 200 MHz fell to 1.46 GHz and wt/NG at the top k code to 130 MHz at slow (166 MHz at typical) against 2·wp1 = 180 MHz. Stage 2 is back at size 1; a smaller stage 2 needs the output stage kept at full size with a smaller first stage.
+
+## Power-down
+
+Plain operating points with pd high and low, reference and vcm generator with the full equalizer (every stage's outputs, series-capacitor nodes and k-bank nodes held), k at code 0b101/0b100/0b010, capacitor code 0.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| held vcm with the equalizer (V) | 0.7392 | 0.7321 | 0.7317 |
+| held vcm, reference block alone (V) | 0.7392 | 0.7321 | 0.7313 |
+| active vcm (V) | 0.7364 | 0.7277 | 0.7733 |
+| supply current in power-down, reference and equalizer (µA) | 0.92 | 0.63 | 2.45 |
+| supply current in power-down, reference alone (µA) | 0.91 | 0.63 | 1.34 |
+
+Every held node sits within 1 µV of vcm. At fast the held vcm is 41 mV below the active one even with the reference block alone: in power-down the vcm follower's off sink (20 µm at L = 0.5 µm) leaks 0.27 µA out of vcm into the generator.
+
 ## Open points
 
 - The current is 4.69 mA at fast, because the constant-gm reference gives more current there. The budget is set at typical only.
 - The linear output swing has no bench yet. A DC sweep of a full stage 3 at k code 0 into 0.5 pF per side, run once outside signoff, showed the incremental gain falling from 0.983 at zero to 0.978 at ±0.3 V per side at tt, and from 0.986 to 0.976 at slow. The output PMOS Vsd at the swing peak is not printed yet.
-- Per-stage sizes (about 0.9, 1.6 and 3.3 mA) are not done. Every stage uses the stage-3 size.
+- Stage 2 still uses the stage-3 size (see the failures above).
 - At k code 0 the k bank still loads the T node with about 0.3 pF through RT, because each floating bottom plate carries the branch switch's drain junction and the enabled segment switches' gate capacitance. The feedback factor of stage 3 falls from 0.5 to about 0.26 at 300 MHz, which lowers the loop crossover and the closed-loop bandwidth at code 0.
