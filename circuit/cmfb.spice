@@ -1,5 +1,6 @@
 * Orceq common-mode feedback
 
+* size scales the widths and currents; figures beside the devices are at size 1.
 .subckt cmfb outp outn vcm cmc ib pd pdb vdd vss size=1
 
 * output sensing

@@ -1,5 +1,6 @@
 * Orceq fully differential op-amp
 
+* size scales the widths and currents; figures beside the devices are at size 1.
 .subckt opamp inp inn outp outn cmc ib pd pdb vdd vss size=1
 
 * bias diode
