@@ -43,18 +43,22 @@ xcv vref vss cap_cmim w=14u l=14u                                               
 * the op-amps are up, and the 170 kOhm generator alone then collapses to 0 V with
 * every output held low, so the buffer must source tens of uA at start-up.
 xob ibb vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u     $ 20 uA, as the other outputs
-xbd ibb ibb vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     $ diode, as the op-amp's
-xbt btail ibb vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 20 uA tail
+xbd ibb ibb bfoot vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     $ diode, as the op-amp's
+xbt btail ibb bfoot vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 20 uA tail
 xb1 bx vcm btail vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ feedback side, gm/ID about 18 at 10 uA
 xb2 by vref btail vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ matches xb1
 xb3 bx bx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ mirror load
 xb4 by bx vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xb5 vcm by vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u        $ sources freely, 10 x mirror at 100 uA
-xb6 vcm ibb vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u      $ sinks 100 uA
+xb5 vcm by bhead vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u        $ sources freely, 10 x mirror at 100 uA
+xb6 vcm ibb bfoot vss sg13_lv_nmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u      $ sinks 100 uA
 xbc by vcm cap_cmim w=18u l=18u                                                            $ 0.5 pF Miller, 30 MHz loop
 xbl vcm vss cap_cmim w=30u l=30u                                                           $ 1.4 pF, second pole beyond 100 MHz
 
 * buffer off in power-down, generator to vcm
+* The output devices sit on head and foot switches, because at fast the off
+* 20 um sink alone leaks 0.27 uA out of vcm, 41 mV across the generator.
+xbfs bfoot pdb vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ 10 mV at 120 uA
+xbhs bhead pd vdd vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u     $ 10 mV at 100 uA, more at start-up
 xbp1 by pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbp2 ibb pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhn vcm pd vref vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -21,3 +21,7 @@ In the first whole-circuit run every stage output sat at 0 V and vcm at 37 mV. T
 ## Op-amp latch at power-on
 
 At slow, with vcm already correct, every stage output stayed at 0 V. At power-on the stage outputs start low, so the summing nodes sit near vcm/2 (0.36 V) and the NMOS input pair is off. The first-stage nodes then float at about 0.63 V, where the output PMOS (Vsg 0.45 V at 1.08 V) is off, and the CMFB cannot help because its control only reduces the load current. A sink from each first-stage node to vss pulls the nodes down until the outputs rise. Found in a transient of the reference and equalizer at slow (schematic); a 20 µA sink already brought the outputs to 0.736 V, and the op-amp now carries 55 µA sinks (see the op-amp notes).
+
+## vcm follower leakage in power-down
+
+At fast the follower's off 20 µm output sink leaked 0.27 µA out of vcm in power-down, which pulled the held vcm 41 mV below the active one through the generator's 170 kOhm (found by an .op of the reference alone with pd high, schematic). The output sink, its diode and the tail now sit on an NMOS foot switch and the output PMOS on a PMOS head switch, both off in power-down. The held vcm is then within 5.5, 6.2 and 2.4 mV of the active vcm at tt, slow and fast with the equalizer attached, and the supply draws 0.92, 0.63 and 2.32 µA in power-down (.op, bias and equalizer, no clock).
