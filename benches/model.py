@@ -23,7 +23,7 @@ MODEL = bench.ROOT / "build" / "orceq_stage.osdi"
 
 def probed_stage(text):
     """The stage with 0 V sources in the amplifier's input leads, as subcircuit stage_probed."""
-    amplifier = [line for line in text.splitlines() if line.split() and line.split()[-1] == "opamp"]
+    amplifier = [line for line in text.splitlines() if line.split() and line.split()[0].lower().startswith("x") and "opamp" in line.split()]
     if len(amplifier) != 1:
         raise bench.BenchError(f"{len(amplifier)} opamp instances in the stage, one expected")
     tokens = amplifier[0].split()
@@ -40,10 +40,11 @@ def probed_stage(text):
 
 def stage_half(text):
     """The p half's input resistor, T network and lead capacitor, as subcircuit stage_half."""
-    lines = logical_lines(text)
+    found = re.search(r"(?ims)^\.subckt\s+stage_network\b.*?^\.ends\b", text)
+    if not found:
+        raise bench.BenchError("the stage netlist holds no stage_network subcircuit")
+    lines = logical_lines(found[0])
     header = [line for line in lines if line.lower().startswith(".subckt")]
-    if len(header) != 1:
-        raise bench.BenchError("the stage netlist holds more than one subcircuit")
     defaults = [token for token in header[0].split() if "=" in token]
     params = [line for line in lines if line.lower().startswith(".param")]
     resistors = [line.split() for line in lines if len(line.split()) > 4 and line.split()[4] == "rppd"]
@@ -85,6 +86,7 @@ def blocks_deck(supply, stages, probed, half):
     lines = []
     for stage, values in enumerate(stages, start=1):
         params = " ".join(f"{key}={value}" for key, value in values.items())
+        half_params = " ".join(f"{key}={value}" for key, value in values.items() if key != "size")
         k = " ".join(f"k{stage}_{bit}" for bit in range(3))
         if stage < 3:
             load = "\n".join(f"rl{stage}{side} o{stage}{side} vground {stages[stage]['ri']}\ncl{stage}{side} o{stage}{side} vss {WIRE}" for side in "pn")
@@ -107,7 +109,7 @@ xk{stage} t{stage} {k} {codes} vcm pd pdb vdd vss kbank rt={values['rt']} cn={va
 """)
         for case, driven in (("a", "inp"), ("b", "outp"), ("c", "t")):
             nets = {node: f"h{stage}{case}_{node}" for node in ("inp", "sum", "t", "outp")}
-            lines.append(f"xh{stage}{case} {nets['inp']} {nets['sum']} {nets['t']} {nets['outp']} vss stage_half {params}\n")
+            lines.append(f"xh{stage}{case} {nets['inp']} {nets['sum']} {nets['t']} {nets['outp']} vss stage_half {half_params}\n")
             lines += [f"vh{stage}{case}{node} {net} vcm dc 0 ac {1 if node == driven else 0}\n" for node, net in nets.items()]
 
     # print real and imaginary parts
