@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A divider of vdd holding the sleeping nodes misses the active common mode by 0.15 V at 1.32 V, and drifts over microseconds that a short simulated sleep hides.
      - degrades wake-up
      - The Vgs-based generator stays on in power-down; the wake-up run starts from settled sleep voltages; a row compares held and active common mode.
-     - power bench (held common mode; settled sleep pending)
+     - power bench: held against active common mode after a 30 µs sleep at every corner (project row held_cm)
    * - R14
      - pd rising at the edge that sets cal_done can leave a runt clear on the code while cal_done still rises.
      - blocks wp1 and eye in that sequence
@@ -85,8 +85,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R15
      - Trimmed at 0 C and warmed to 85 C with the code held, rppd drifts by 1.55% and wp1 can end about 6% low.
      - blocks wp1 in use
-     - A series rhigh of about 9% in every RT unit and the replica resistor cancels the first-order coefficient.
-     - trim bench across temperature (pending)
+     - Planned, not built yet: a series rhigh of about 9% in every RT unit and in the replica resistor to cancel the first-order coefficient, with a drift share of ±0.5% in the budget.
+     - trim bench calibrating at one end of 0 to 85 C and measuring at the other (not built; in signoff/pending)
    * - R17
      - The comparator's small input pair gives 3.6 mV of offset sigma, and its output falls back at every precharge.
      - degrades wp1
@@ -110,8 +110,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R21
      - Leakage of the off output devices into the held nodes moves the held common mode by 55 mV to 0.2 V at fast.
      - degrades wake-up at fast
-     - Net leakage times the generator's output resistance within the held-CM limit.
-     - power bench at fast (held common mode)
+     - Head and foot switches under the op-amp output devices, joined in power-down, and under the vcm follower; net leakage into the held nodes is 3 nA at fast.
+     - power bench at fast (held common mode); .op of the reference and equalizer with pd high at each corner
    * - R22
      - A settled sleep cannot start from a pd-high operating point, and a long sleep with the clock running costs minutes.
      - strains CI time
