@@ -45,7 +45,7 @@ def eye_plot(folder, start, skip, count, latency, output):
     value = -value
     first = start + (skip + latency) * PERIOD
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    grid = np.linspace(0, 2 * PERIOD, 200)
+    grid = np.linspace(0, 2 * PERIOD, 100)
     for index in range(count - 1):
         window = first + index * PERIOD + grid
         axes.plot(grid * 1e9, np.interp(window, time, value) * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
@@ -54,7 +54,7 @@ def eye_plot(folder, start, skip, count, latency, output):
     axes.set_title(f"{count} PAM5 symbols after 100 m of CAT5", fontsize=9)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(output, dpi=110)
+    figure.savefig(output, dpi=80)
 
 
 def main(argv=None):

@@ -38,3 +38,35 @@ The code is held through power-down, and only rst_n starts a new search. A pd pu
 | code_0..code_4 | output | calibrated capacitor code, LSB first |
 | cal_done | output | calibration finished |
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
+
+## Power-down
+
+While pd is high the op-amps, the reference core and the vcm follower are off, and the clock stops at the NAND2 on the clk pin. Hold switches tie every stage output and every series-capacitor node to vcm, which then comes from the micropower Vgs replica through a transmission gate. The op-amp output devices sit on head and foot switches that are joined in power-down, so the off devices leak almost nothing into the held nodes. When pd falls the reference restarts within about 30 ns and the stages settle to the held code's response, with no new search.
+
+The held common mode is allowed 20 mV from the active one, a limit derived from the wake-up row. A common-mode error on the series-capacitor nodes decays with RT·C after pd falls, which is 40 ns in stage 1. Mismatch converts a few percent of it into a differential error, and 10% of 20 mV is 2 mV, which stays inside the 1% band (2.5 mV) that the wake-up row uses for a 0.25 V input. A larger error would add its own decay to the wake-up time.
+
+## Characteristics
+
+Figures are from `signoff sim signoff/orceq.toml BENCH --corner CORNER` on the schematic (transistor netlists with estimated wire loads, no layout), except the model row, which compares the Verilog-A model with those schematics. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs).
+
+| Parameter | Condition | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Calibrated capacitor code | power-on | 11 | 3 | 21 | trim |
+| wp1 error after trim, stage 1 / 2 / 3 | 100 m k codes | 0.0 / −0.1 / −0.2% | 0.0 / −0.9 / −1.3% | +0.4 / +1.1 / +1.4% | trim |
+| Flatness of cable and equalizer | 1 to 62.5 MHz, calibrated | ±0.64 dB | ±0.86 dB | ±0.36 dB | response |
+| Boost at k code 7, stage 1 / 2 / 3 | loaded by the next stage | 9.8 / 11.4 / 9.5 dB | 10.1 / 11.3 / 9.4 dB | 9.9 / 11.3 / 9.5 dB | response |
+| Inner PAM5 eye | 200 symbols, best phase | 55.1% | 60.1% | 56.2% | eye |
+| Active power | after calibration | 9.1 mW | | | power |
+| Power-down current | clock running | 0.95 µA | | | power |
+| Wake-up to 1% | 0.25 V differential input | 165 ns | | | power |
+| Op-amp \|A\|·f at 200 MHz | stage-3 load | 2.52 GHz | 2.07 GHz | 3.26 GHz | opamp_ol |
+| Op-amp DC gain | stage-3 load | 42.3 dB | 45.4 dB | 40.4 dB | opamp_ol |
+| HD3 | 0.5 Vppd at 10 MHz | −59.7 dBc | | | linearity |
+
+Empty cells were not run when this was written. The flatness and boost figures at slow and fast, and the eye at slow and fast, were taken before the op-amp's power-down switches and the quarter-size stage-1 op-amp were added; signoff/pending and the CI report hold the current state.
+
+![Cable and equalizer response at tt, and each stage at its top k code](plots/response.png)
+
+![Eye at tt after 100 m of CAT5](plots/eye.png)
+
+The plots are drawn by tools/plots.py from the run folders of the response and eye benches at tt (schematic).
