@@ -38,13 +38,29 @@ def probed_stage(text):
     return text, first, second
 
 
+def network_lines(lines):
+    """The lines of the one subcircuit that holds the input resistors on inp."""
+    blocks, block = [], None
+    for line in lines:
+        if line.lower().startswith(".subckt"):
+            block = [line]
+        elif block is not None:
+            if line.lower().startswith(".ends"):
+                blocks.append(block)
+                block = None
+            else:
+                block.append(line)
+    found = [block for block in blocks
+             if any(len(line.split()) > 4 and line.split()[4] == "rppd" and line.split()[1] == "inp" for line in block)]
+    if len(found) != 1:
+        raise bench.BenchError(f"{len(found)} subcircuits of the stage hold input resistors on inp, one expected")
+    return found[0]
+
+
 def stage_half(text):
     """The p half's input resistor, T network and lead capacitor, as subcircuit stage_half."""
-    lines = logical_lines(text)
-    header = [line for line in lines if line.lower().startswith(".subckt")]
-    if len(header) != 1:
-        raise bench.BenchError("the stage netlist holds more than one subcircuit")
-    defaults = [token for token in header[0].split() if "=" in token]
+    lines = network_lines(logical_lines(text))
+    defaults = [token for token in lines[0].split() if "=" in token]
     params = [line for line in lines if line.lower().startswith(".param")]
     resistors = [line.split() for line in lines if len(line.split()) > 4 and line.split()[4] == "rppd"]
     capacitors = [line.split() for line in lines if len(line.split()) > 3 and line.split()[3] == "cap_cmim"]

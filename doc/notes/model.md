@@ -4,9 +4,11 @@ The stage model is model/orceq_stage.va, compiled by `make model` into build/orc
 
 | Corner | Transistors | Model | Error |
 |---|---|---|---|
-| tt | 17.402 dB | 17.460 dB | 0.058 dB |
-| fast | 15.776 dB | 15.774 dB | 0.002 dB |
-| slow | no gain read | | |
+| tt | 16.527 dB | 16.604 dB | 0.076 dB |
+| slow | 17.789 dB | 17.836 dB | 0.047 dB |
+| fast | 14.862 dB | 14.938 dB | 0.076 dB |
+
+These are from `signoff sim signoff/orceq.toml model --corner tt,slow,fast -j 3` on the op-amp with the output sinks and the stage split into `stage_network` and `stage`.
 
 ## Design failures met
 
@@ -16,4 +18,6 @@ The stage model is model/orceq_stage.va, compiled by `make model` into build/orc
 
 **Loads returned to vcm.** Next-stage loads tied to vcm pulled the generator down, and the operating point had every output low. They return to the follower instead.
 
-**Slow corner.** At slow the op-amps settle with both outputs at vss in every operating point found (dynamic gmin, source stepping, transient operating point), in the block deck and in the whole equalizer, with the summing nodes near 0.37 V. Node sets near vcm do not help. The model bench therefore stops at slow with "the low-frequency gain is not in phase", and the row stays pending until the op-amp starts at slow.
+**Slow corner.** With the earlier op-amp the operating point at slow had both outputs at vss in every method tried (dynamic gmin, source stepping, transient operating point), so no gain was read. The op-amp's fixed sinks on the first-stage outputs remove that state, and slow now reads 0.047 dB.
+
+**Stage split in two subcircuits.** The bench stopped with "the stage netlist holds more than one subcircuit" once the stage was split into `stage_network` and `stage` for the stability bench. It now takes the passives from the one subcircuit that holds the input resistors on inp.
