@@ -15,3 +15,5 @@ The first latch behind the preamplifier was the clocked StrongARM pair. Its chan
 At the 100 m k codes the disabled unit branches of each k bank still load the T node. Their bottom plates float on the off switches' junction and overlap capacitance, which is a capacitive path in series with the branch resistor. Stage 3 at k code 2 reads wp1 of 221 to 236 MHz against 120 MHz, and its T-node capacitance at 1 MHz is 1.53 pF against 1.14 pF for the enabled branch alone. With every k weight enabled, stage 3 reads −4.4% and stage 1 −0.7% at slow.
 
 The switch width scales with 1/RT, so its junction share of C scales with wp1. Stage 2 and 3 therefore carry more parasitic capacitance than the replica and read 1.6 to 4.4% low, and stage 1 less.
+
+The wp1 row is the pole of the enabled shunt branch, so the k bank is now three `shunt_branch` subcircuits, and the trim bench drives only the branches that the stage's k code enables. The disabled branches' load on the T node is real and stays in every stage response, where the flatness, boost and eye rows see it. To centre the stages on the replica, each stage's unit capacitor is sized below 1/(2π·wp1·RT) by the parasitic share measured at tt (0.6%, 2.6% and 3.3% in stages 1, 2 and 3). The trim bench then reads −1.3 to +1.4% over the corners, against −4.3 to −0.2% before, and stage 3 stays inside ±5% over the 10 mismatch samples (−2.4% worst, against −5.4% before).
