@@ -25,28 +25,28 @@ The ports, the calibration sequence and the design are described in the datashee
 
 ## Results
 
-Every row of the specification is judged by `signoff run signoff/orceq.toml` at the typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs) corners. The figures below come from `signoff sim signoff/orceq.toml BENCH --corner CORNER` runs on the schematic (transistor netlists with estimated wire loads, no layout), and the model row compares the Verilog-A model with those schematics. A row that is not met stands in signoff/pending with its best figure and reason, and CI prints that list.
+Every row of the specification is judged by `signoff run signoff/orceq.toml` at the typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs) corners. The figures below come from one `signoff sim signoff/orceq.toml` run of every bench at the three corners on the schematic (transistor netlists with estimated wire loads, no layout), with the circuit as committed. The model row compares the Verilog-A model with those schematics. A row that is not met stands in signoff/pending with its best figure and reason, and CI prints that list.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Inner PAM5 eye, 200 symbols after 100 m | ≥ 30% | 55.1% | 60.1% | 56.2% | eye |
-| Flatness, cable and equalizer, 1 to 62.5 MHz | ≤ ±1.5 dB | 1.49 dB | 0.86 dB | 0.36 dB | response |
-| Boost at the top k code, stage 1 / 2 / 3 | ≥ 9 dB | 10.2 / 11.5 / 9.5 dB | 10.1 / 11.3 / 9.4 dB | 9.9 / 11.3 / 9.5 dB | response |
-| Differential phase margin, every stage and k code | ≥ 45° | 77.0° | 76.2° | 80.6° | stability |
-| Common-mode phase margin, every stage | ≥ 45° | 60.3° | 63.0° | 55.5° | stability |
+| Inner PAM5 eye, 200 symbols after 100 m | ≥ 30% | 55.2% | 56.4% | 55.9% | eye |
+| Flatness, cable and equalizer, 1 to 62.5 MHz | ≤ ±1.5 dB | ±0.64 dB | ±0.85 dB | ±0.38 dB | response |
+| Boost at k code 7, stage 1 / 2 / 3 | ≥ 9 dB | 9.75 / 11.41 / 9.54 dB | 10.12 / 11.47 / 9.50 dB | 9.57 / 11.38 / 9.58 dB | response |
+| Differential phase margin, worst stage and k code | ≥ 45° | 77.0° | 76.2° | 80.6° | stability |
+| Common-mode phase margin, worst stage | ≥ 45° | 60.3° | 62.9° | 55.5° | stability |
 | wp1 error after trim, stage 1 / 2 / 3 | ±5% | 0.0 / −0.1 / −0.2% | 0.0 / −0.9 / −1.3% | +0.4 / +1.1 / +1.4% | trim |
-| wp1 error, 10 fixed-seed mismatch samples | ±5% | −2.1 to +2.1% | | | trim |
-| Wake-up to 1%, 0.25 V differential input | ≤ 500 ns | 165 ns | | | power |
-| Power-down current | ≤ 5 µA | 0.95 µA | | | power |
-| Active power | ≤ 20 mW | 9.1 mW | | | power |
-| Held against active common mode (project row) | ≤ 20 mV | 13.3 mV | | | power |
-| Reference start-up after ramp and pd release | ≤ 300 ns | 19 ns | 31 ns | 13 ns | startup |
-| Model against transistors, gain at 62.5 MHz | ≤ 1 dB | 0.06 dB | 0.12 dB | 0.02 dB | model |
-| HD3, 0.5 Vppd at 10 MHz (stretch) | ≤ −45 dBc | −59.7 dBc | | | linearity |
-| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic |
-| Flow violations; setup and hold slack at slow and fast | 0; ≥ 0 | 0; 5.10, 0.44, 5.87, 0.19 ns | | | flow |
+| wp1 error over 10 fixed-seed mismatch samples, worst stage | ±5% | −0.5 to +2.1% | −1.5 to +2.6% | −1.4 to +2.8% | trim |
+| Wake-up to 1%, 0.25 V differential input | ≤ 500 ns | 165 ns | 177 ns | 158 ns | power |
+| Power-down current, clock running | ≤ 5 µA | 0.95 µA | 0.62 µA | 3.23 µA | power |
+| Active power (row at tt) | ≤ 20 mW | 9.1 mW | 6.1 mW | 14.9 mW | power |
+| Held against active common mode (project row) | ≤ 20 mV | 12.1 mV | **21.8 mV** | 19.1 mV | power |
+| Reference start-up after a ramp and after pd | ≤ 300 ns | 19 ns | 32 ns | 12 ns | startup |
+| Model against transistors, gain at 62.5 MHz | ≤ 1 dB | 0.02 dB | 0.12 dB | 0.03 dB | model |
+| HD3, 0.5 Vppd at 10 MHz (stretch) | ≤ −45 dBc | −59.7 dBc | −53.9 dBc | −60.6 dBc | linearity |
+| Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | logic |
+| Flow violations; setup and hold slack, slow and fast library | 0; ≥ 0 | 0; 5.10, 0.44, 5.87, 0.19 ns | | | flow |
 
-Empty cells were not run by the time of writing; CI runs every row at every corner that it names. Some figures were taken before later changes to other blocks: flatness and boost at tt and the wp1 rows before the op-amp power-down switches and the quarter-size stage-1 op-amp, the eye at slow and fast before those as well. The CI run of `signoff run` holds the current figures in build/signoff/orceq/report.json and spec/table.md.
+The held common-mode row, a row of this project's own, misses at slow by 1.8 mV and stands in signoff/pending. The layout of the op-amp and CMFB, its planted fault, the trim runs across temperature and the crossing runs are not built yet and are listed there too.
 
 ## Setting up
 

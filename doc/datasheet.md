@@ -47,23 +47,25 @@ The held common mode is allowed 20 mV from the active one, a limit derived from 
 
 ## Characteristics
 
-Figures are from `signoff sim signoff/orceq.toml BENCH --corner CORNER` on the schematic (transistor netlists with estimated wire loads, no layout), except the model row, which compares the Verilog-A model with those schematics. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs).
+Figures are from one `signoff sim signoff/orceq.toml` run of every bench at the three corners on the schematic (transistor netlists with estimated wire loads, no layout). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs).
 
 | Parameter | Condition | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | Calibrated capacitor code | power-on | 11 | 3 | 21 | trim |
 | wp1 error after trim, stage 1 / 2 / 3 | 100 m k codes | 0.0 / −0.1 / −0.2% | 0.0 / −0.9 / −1.3% | +0.4 / +1.1 / +1.4% | trim |
-| Flatness of cable and equalizer | 1 to 62.5 MHz, calibrated | ±0.64 dB | ±0.86 dB | ±0.36 dB | response |
-| Boost at k code 7, stage 1 / 2 / 3 | loaded by the next stage | 9.8 / 11.4 / 9.5 dB | 10.1 / 11.3 / 9.4 dB | 9.9 / 11.3 / 9.5 dB | response |
-| Inner PAM5 eye | 200 symbols, best phase | 55.1% | 60.1% | 56.2% | eye |
-| Active power | after calibration | 9.1 mW | | | power |
-| Power-down current | clock running | 0.95 µA | | | power |
-| Wake-up to 1% | 0.25 V differential input | 165 ns | | | power |
+| Flatness of cable and equalizer | 1 to 62.5 MHz, calibrated | ±0.64 dB | ±0.85 dB | ±0.38 dB | response |
+| Boost at k code 7, stage 1 / 2 / 3 | loaded by the next stage | 9.75 / 11.41 / 9.54 dB | 10.12 / 11.47 / 9.50 dB | 9.57 / 11.38 / 9.58 dB | response |
+| Inner PAM5 eye | 200 symbols, best phase | 55.2% | 56.4% | 55.9% | eye |
+| Active power | after calibration | 9.1 mW | 6.1 mW | 14.9 mW | power |
+| Power-down current | clock running | 0.95 µA | 0.62 µA | 3.23 µA | power |
+| Wake-up to 1% | 0.25 V differential input | 165 ns | 177 ns | 158 ns | power |
+| Held against active common mode | 30 µs sleep | 12.1 mV | 21.8 mV | 19.1 mV | power |
 | Op-amp \|A\|·f at 200 MHz | stage-3 load | 2.52 GHz | 2.07 GHz | 3.26 GHz | opamp_ol |
 | Op-amp DC gain | stage-3 load | 42.3 dB | 45.4 dB | 40.4 dB | opamp_ol |
-| HD3 | 0.5 Vppd at 10 MHz | −59.7 dBc | | | linearity |
+| Op-amp input capacitance | per side | 46 fF | 45 fF | 49 fF | opamp_ol |
+| HD3 | 0.5 Vppd at 10 MHz | −59.7 dBc | −53.9 dBc | −60.6 dBc | linearity |
 
-Empty cells were not run when this was written. The flatness and boost figures at slow and fast, and the eye at slow and fast, were taken before the op-amp's power-down switches and the quarter-size stage-1 op-amp were added; signoff/pending and the CI report hold the current state.
+The held common mode misses its 20 mV limit at slow, because the quarter-size stage-1 op-amp holds its active output common mode 17 mV below vcm there.
 
 ![Cable and equalizer response at tt, and each stage at its top k code](plots/response.png)
 
