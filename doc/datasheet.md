@@ -22,7 +22,7 @@ A constant-gm reference on rppd biases every op-amp, so the op-amp bandwidth tra
 
 At power-on a successive-approximation search sets the capacitor code against a replica RC built from the same rppd and cap_cmim units. The search starts 40 clocks after rst_n is released with pd low. Each bit takes four clocks: the replica capacitor is reset, charged from vdd for exactly one clock period, and compared with a fixed ratio of vdd. A capacitor voltage above the threshold means that RC is short, so the trial bit is kept. The threshold is shifted by half a code step, so the search rounds. cal_done rises one clock after the last bit, about 61 clocks after the release, and the NAND2 at the clock pin then stops the clock inside the macro.
 
-The code is held through power-down, and only rst_n starts a new search. A pd pulse during a search returns the logic to its wait with the code cleared.
+The code is held through power-down, and only rst_n starts a new search. A pd pulse during a search returns the logic to its wait, and the search starts again from the top bit once pd is low for 40 clocks.
 
 ## Ports
 
@@ -41,7 +41,7 @@ The code is held through power-down, and only rst_n starts a new search. A pd pu
 
 ## Power-down
 
-While pd is high the op-amps, the reference core and the vcm follower are off, and the clock stops at the NAND2 on the clk pin. Hold switches tie every stage output and every series-capacitor node to vcm, which then comes from the micropower Vgs replica through a transmission gate. The op-amp output devices sit on head and foot switches that are joined in power-down, so the off devices leak almost nothing into the held nodes. When pd falls the reference restarts within about 30 ns and the stages settle to the held code's response, with no new search.
+While pd is high the op-amps, the reference core and the vcm follower are off, and the clock stops at the NAND2 on the clk pin. Hold switches tie every stage output and every series-capacitor node to vcm, which then comes from the micropower Vgs replica through a transmission gate. The op-amp output devices sit on head and foot switches that are joined in power-down, so the off devices leak almost nothing into the held nodes. When pd falls the reference restarts within about 30 ns (startup bench, schematic) and the stages settle to the held code's response, with no new search.
 
 The held common mode is allowed 20 mV from the active one, a limit derived from the wake-up row. A common-mode error on the series-capacitor nodes decays with RT·C after pd falls, which is 40 ns in stage 1. Mismatch converts a few percent of it into a differential error, and 10% of 20 mV is 2 mV, which stays inside the 1% band (2.5 mV) that the wake-up row uses for a 0.25 V input. A larger error would add its own decay to the wake-up time.
 

@@ -1,5 +1,7 @@
 # Replica, comparator and trim bench: design failures met
 
+Figures in this note come from the trim and comparator benches and from plain ngspice probe decks, all on the schematic (transistor netlists with estimated wire loads, no layout).
+
 ## Comparator loading and kickback
 
 The first replica put the comparator's 64 µm² input pair straight on the 1 pF replica node. Its gate capacitance took part of the charge, so the replica read 40 mV (about 5% of the threshold) below the same node without the comparator, and that share of gate capacitance moves with process and with the code. The kickback of the clocked pair was 140 mV on both inputs, and the threshold node (216 fF behind 20 kOhm) recovered in 4.3 ns while the replica node recovered only at its reset, so the decision moved by several mV with the code.

@@ -1,5 +1,7 @@
 # Planted circuit faults
 
+Figures in this note come from `signoff sim` runs of the named benches on the schematic, clean and with each patch applied to a copy.
+
 Each fault is a patch in tests/faults with a [[fault]] entry in signoff/orceq.toml. Signoff applies it to a copy of the project and reruns its row at tt, slow and fast.
 
 | Patch | Slip | Row | Clean (tt, slow, fast) | With the fault (tt, slow, fast) |

@@ -1,5 +1,7 @@
 # Calibration logic notes
 
+Figures in this note come from the RTL and gate-level benches in Icarus and from the stock OpenROAD flow, run by `signoff sim signoff/orceq.toml logic` and `flow`.
+
 These are the design failures met while building the calibration logic (rtl/cal_sar.sv), its bench and its flow, each with its cause and fix.
 
 ## Sequencer clear fed back from cal_done

@@ -1,5 +1,7 @@
 # Stage model
 
+The model is compared with the schematic (transistor netlists with estimated wire loads, no layout); no extracted layout exists yet.
+
 The stage model is model/orceq_stage.va, compiled by `make model` into build/orceq_stage.osdi. The model bench (`signoff sim signoff/orceq.toml model --corner tt`) reads every parameter from block simulations at the corner, then runs .ac on the three transistor stages and on three model stages with the same source, wire loads and 0.5 pF ADC load, at k codes 2, 7, 2 and capacitor code 16 (the code calibration finds at typical). It prints both gains at 62.5 MHz and their difference as `gain_error_db`.
 
 | Corner | Transistors | Model | Error |

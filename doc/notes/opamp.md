@@ -1,5 +1,7 @@
 # Op-amp and CMFB design notes
 
+Figures in this note come from the named `signoff sim` benches and plain ngspice operating points, all on the schematic (transistor netlists with estimated wire loads, no layout).
+
 The op-amp is a two-stage Miller amplifier with an NMOS input pair, PMOS loads driven by the CMFB (cmc), PMOS common-source outputs and NMOS output sinks. The CMFB senses the outputs through 40 kOhm rhigh resistors and drives the first-stage loads through a diode mirror.
 
 Both subcircuits take a size parameter (1 is the stage-3 size). It scales every current-carrying width, the Miller capacitor in proportion and the nulling and gate resistors inversely; the bias diodes, clamps and the head-to-foot link stay fixed. Stage 1 uses 0.27 and stages 2 and 3 use 1 (see the failures below).
@@ -69,3 +71,5 @@ Every held node sits within 1 µV of vcm. At fast the held vcm is 41 mV below th
 - The linear output swing has no bench yet. A DC sweep of a full stage 3 at k code 0 into 0.5 pF per side, run once outside signoff, showed the incremental gain falling from 0.983 at zero to 0.978 at ±0.3 V per side at tt, and from 0.986 to 0.976 at slow. The output PMOS Vsd at the swing peak is not printed yet.
 - Stage 2 still uses the stage-3 size (see the failures above).
 - At k code 0 the k bank still loads the T node with about 0.3 pF through RT, because each floating bottom plate carries the branch switch's drain junction and the enabled segment switches' gate capacitance. The feedback factor of stage 3 falls from 0.5 to about 0.26 at 300 MHz, which lowers the loop crossover and the closed-loop bandwidth at code 0.
+
+**Held common mode 21.8 mV from the active one at slow (not fixed).** The power bench (schematic, 30 µs sleep) reads the held common mode 12.1, 21.8 and 19.1 mV from the active one at tt, slow and fast, against the project's 20 mV. In power-down every node sits at the generator's voltage, but while active the quarter-size stage-1 op-amp holds its output common mode 17 mV below vcm at slow, because its scaled CMFB leaves more systematic offset, and the vcm follower adds 4.6 mV. Moving the follower's mirror onto its head switch took the figure from 23.0 to 21.8 mV. The remaining step is a stage-1 CMFB kept at full gain while the op-amp is scaled, or a larger stage-1 size; the row stays in signoff/pending until then.
