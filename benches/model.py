@@ -22,20 +22,38 @@ MODEL = bench.ROOT / "build" / "orceq_stage.osdi"
 
 
 def probed_stage(text):
-    """The stage with 0 V sources in the amplifier's input leads, as subcircuit stage_probed."""
-    amplifier = [line for line in text.splitlines() if line.split() and line.split()[0].lower().startswith("x") and "opamp" in line.split()]
-    if len(amplifier) != 1:
-        raise bench.BenchError(f"{len(amplifier)} opamp instances in the stage, one expected")
-    tokens = amplifier[0].split()
-    first, second = tokens[1], tokens[2]
-    probed = " ".join([tokens[0], first + "_amp", second + "_amp", *tokens[3:]])
-    probes = f"vamp1 {first} {first}_amp 0\nvamp2 {second} {second}_amp 0"
-    text = text.replace(amplifier[0], probed + "\n" + probes)
-    text, opened = re.subn(r"(?im)^\.subckt\s+stage\b", ".subckt stage_probed", text)
-    text, closed = re.subn(r"(?im)^\.ends\s+stage\b", ".ends stage_probed", text)
-    if opened != 1 or closed != 1:
-        raise bench.BenchError("the stage subcircuit was not found")
+    """Each stage cell with 0 V sources in the amplifier's input leads, as subcircuit CELL_probed."""
+    first = second = None
+    for cell, amplifier_cell in (("stage", "opamp"), ("stage_q", "opamp_q")):
+        amplifier = [line for line in text.splitlines()
+                     if line.split() and line.split()[0].lower().startswith("x") and amplifier_cell in line.split()]
+        if len(amplifier) != 1:
+            raise bench.BenchError(f"{len(amplifier)} {amplifier_cell} instances in the stages, one expected")
+        tokens = amplifier[0].split()
+        if first is not None and (first, second) != (tokens[1], tokens[2]):
+            raise bench.BenchError("the stage cells drive their amplifiers from different nets")
+        first, second = tokens[1], tokens[2]
+        probed = " ".join([tokens[0], first + "_amp", second + "_amp", *tokens[3:]])
+        probes = f"vamp1 {first} {first}_amp 0\nvamp2 {second} {second}_amp 0"
+        text = text.replace(amplifier[0], probed + "\n" + probes)
+        text, opened = re.subn(rf"(?im)^\.subckt\s+{cell}\s", f".subckt {cell}_probed ", text)
+        text, closed = re.subn(rf"(?im)^\.ends\s+{cell}\s*$", f".ends {cell}_probed", text)
+        if opened != 1 or closed != 1:
+            raise bench.BenchError(f"the {cell} subcircuit was not found")
     return text, first, second
+
+
+def stage_cells():
+    """The stage cell that each equalizer stage instantiates, in stage order."""
+    text = bench.circuit("equalizer").replace("\n+", " ")
+    cells = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("xs1", "xs2", "xs3"):
+            cells[words[0].lower()] = [word for word in words if "=" not in word][-1]
+    if sorted(cells) != ["xs1", "xs2", "xs3"] or not set(cells.values()) <= {"stage", "stage_q"}:
+        raise bench.BenchError(f"the equalizer's stage lines name {cells}")
+    return [cells[f"xs{stage}"] for stage in (1, 2, 3)]
 
 
 def network_lines(lines):
@@ -94,14 +112,14 @@ def code_sources(supply):
     return "\n".join(lines)
 
 
-def blocks_deck(supply, stages, probed, half):
+def blocks_deck(supply, stages, probed, half, cells):
     """Op-amp in each stage's load, shunt branches and stage passives, all at the corner."""
     stage_text, first, second = probed
     codes = " ".join(f"c_{bit}" for bit in range(5))
     lines = []
     for stage, values in enumerate(stages, start=1):
         params = " ".join(f"{key}={value}" for key, value in values.items())
-        half_params = " ".join(f"{key}={value}" for key, value in values.items() if key != "size")
+        half_params = params
         k = " ".join(f"k{stage}_{bit}" for bit in range(3))
         if stage < 3:
             load = "\n".join(f"rl{stage}{side} o{stage}{side} vground {stages[stage]['ri']}\ncl{stage}{side} o{stage}{side} vss {WIRE}" for side in "pn")
@@ -113,7 +131,7 @@ def blocks_deck(supply, stages, probed, half):
 .nodeset v(o{stage}p)={0.6 * supply:.3f} v(o{stage}n)={0.6 * supply:.3f} v(xs{stage}.{first})={0.6 * supply:.3f} v(xs{stage}.{second})={0.6 * supply:.3f}
 vi{stage}p i{stage}p vground dc 0 ac 0.5
 vi{stage}n i{stage}n vground dc 0 ac -0.5
-xs{stage} i{stage}p i{stage}n o{stage}p o{stage}n vcm {k} {codes} ib{2 * stage - 1} ib{2 * stage} pd pdb vdd vss stage_probed {params}
+xs{stage} i{stage}p i{stage}n o{stage}p o{stage}n vcm {k} {codes} ib{2 * stage - 1} ib{2 * stage} pd pdb vdd vss {cells[stage - 1]}_probed {params}
 {load}
 
 * stage {stage} shunt branch, driven against the follower since its current returns through vss
@@ -309,7 +327,7 @@ def main():
     # read the blocks at this corner
     nominal = stage_parameters()
     stage_text = bench.circuit("stage")
-    deck = blocks_deck(supply, nominal, probed_stage(stage_text), stage_half(stage_text))
+    deck = blocks_deck(supply, nominal, probed_stage(stage_text), stage_half(stage_text), stage_cells())
     found = bench.figures(bench.run(deck, "blocks"))
     names, columns = read_wrdata(bench.folder() / "branches.dat")
     branches = (columns[0], dict(zip(names[1:], columns[1:])))

@@ -34,28 +34,28 @@ rt1n i1n vcmb 50
 * stage 1, loaded by stage 2
 xn1 i1p i1n sump1 sumn1 outp1 outn1 vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss stage_network
 + ri=16k ra=8k rb=8k rt=11.43k cn=3.48p cf=50f
-xa1 sumn1 sump1 ampp1 ampn1 cmc1 ib1 pd pdb vdd vss opamp size=0.27
-xc1 outp1 outn1 vcm cmc1 ib2 pd pdb vdd vss cmfb size=0.27
+xa1 sumn1 sump1 ampp1 ampn1 cmc1 ib1 pd pdb vdd vss opamp_q
+xc1 outp1 outn1 vcm cmc1 ib2 pd pdb vdd vss cmfb_q
 xl1 outp1 outn1 l1p l1n vcm vss vss vss c0 c1 c2 c3 c4 il1 il2 pd pdb vdd vss stage
-+ ri=4k ra=2.8k rb=1.2k rt=1.68k cn=1.053p cf=50f size=1
++ ri=4k ra=2.8k rb=1.2k rt=1.68k cn=1.053p cf=50f
 cw1p outp1 vss 15f
 cw1n outn1 vss 15f
 
 * stage 2, loaded by stage 3
 xn2 vcmb vcmb sump2 sumn2 outp2 outn2 vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss stage_network
 + ri=4k ra=2.8k rb=1.2k rt=1.68k cn=1.053p cf=50f
-xa2 sumn2 sump2 ampp2 ampn2 cmc2 ib3 pd pdb vdd vss opamp size=1
-xc2 outp2 outn2 vcm cmc2 ib4 pd pdb vdd vss cmfb size=1
+xa2 sumn2 sump2 ampp2 ampn2 cmc2 ib3 pd pdb vdd vss opamp
+xc2 outp2 outn2 vcm cmc2 ib4 pd pdb vdd vss cmfb
 xl2 outp2 outn2 l2p l2n vcm vss vss vss c0 c1 c2 c3 c4 il3 il4 pd pdb vdd vss stage
-+ ri=4k ra=2.8k rb=1.2k rt=2.333k cn=0.568p cf=50f size=1
++ ri=4k ra=2.8k rb=1.2k rt=2.333k cn=0.568p cf=50f
 cw2p outp2 vss 15f
 cw2n outn2 vss 15f
 
 * stage 3, loaded by the ADC
 xn3 vcmb vcmb sump3 sumn3 outp3 outn3 vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss stage_network
 + ri=4k ra=2.8k rb=1.2k rt=2.333k cn=0.568p cf=50f
-xa3 sumn3 sump3 ampp3 ampn3 cmc3 ib5 pd pdb vdd vss opamp size=1
-xc3 outp3 outn3 vcm cmc3 ib6 pd pdb vdd vss cmfb size=1
+xa3 sumn3 sump3 ampp3 ampn3 cmc3 ib5 pd pdb vdd vss opamp
+xc3 outp3 outn3 vcm cmc3 ib6 pd pdb vdd vss cmfb
 cl3p outp3 vss 0.5p
 cl3n outn3 vss 0.5p
 

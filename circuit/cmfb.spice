@@ -1,27 +1,27 @@
 * Orceq common-mode feedback
 
-* size scales the widths and currents; figures beside the devices are at size 1.
-.subckt cmfb outp outn vcm cmc ib pd pdb vdd vss size=1
+.subckt cmfb outp outn vcm cmc ib pd pdb vdd vss
 
 * output sensing
 xrsp outp cs vss rhigh w=1u l=28u b=0  $ 40 kOhm, 10x the feedback network
 xrsn outn cs vss rhigh w=1u l=28u b=0  $ 40 kOhm, 10x the feedback network
-xcsp outp cs cap_cmim w=4.5u l=4.5u    $ 30 fF, cancels the sense pole
-xcsn outn cs cap_cmim w=4.5u l=4.5u    $ 30 fF, cancels the sense pole
+xcsp outp cs cap_cmim w=5.5u l=5.5u    $ cancels the sense pole of the larger pair
+xcsn outn cs cap_cmim w=5.5u l=5.5u    $ cancels the sense pole of the larger pair
 
 * bias diode and tail
-xmb1 ib ib foot vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ gm/ID 13, 5 A/m
-xm0 tail ib foot vss sg13_lv_nmos w={48u*size} l=0.5u ng=6 ad={1.02u*48u*size/6} as={1.36u*48u*size/6} pd={6*(48u*size/6+0.34u)} ps={8*(48u*size/6+0.34u)}  $ 230 uA, 12 x diode
+xmb1 ib ib foot vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 4 um unit finger, as the op-amp's
+xm0 tail ib foot vss sg13_lv_nmos w=40u l=0.5u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u  $ 10 x diode, balanced against the loads' demand
 
 * error amplifier
-xm1 cmc cs tail vss sg13_lv_nmos w={8u*size} l=0.13u ng=2 ad={0.34u*8u*size/2} as={0.68u*8u*size/2} pd={2*(8u*size/2+0.34u)} ps={4*(8u*size/2+0.34u)}   $ gm/ID 11, 15 A/m, loop gain held down for margin
-xm2 ref vcm tail vss sg13_lv_nmos w={8u*size} l=0.13u ng=2 ad={0.34u*8u*size/2} as={0.68u*8u*size/2} pd={2*(8u*size/2+0.34u)} ps={4*(8u*size/2+0.34u)}  $ gm/ID 11, 15 A/m, loop gain held down for margin
-xm3 cmc cmc vdd vdd sg13_lv_pmos w={12u*size} l=0.13u ng=2 ad={0.34u*12u*size/2} as={0.68u*12u*size/2} pd={2*(12u*size/2+0.34u)} ps={4*(12u*size/2+0.34u)}  $ 120 uA, 10 A/m, high gm puts the cmc pole above 1 GHz
-xm4 ref ref vdd vdd sg13_lv_pmos w={12u*size} l=0.13u ng=2 ad={0.34u*12u*size/2} as={0.68u*12u*size/2} pd={2*(12u*size/2+0.34u)} ps={4*(12u*size/2+0.34u)}  $ balances xm3
+* The pair runs at the input pair's current density, so vcm leaves its tail the same room.
+xm1 cmc cs tail vss sg13_lv_nmos w=24u l=0.19u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u  $ 4.6 um2 for matching, W/L of the input pair's share
+xm2 ref vcm tail vss sg13_lv_nmos w=24u l=0.19u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u  $ 4.6 um2 for matching, W/L of the input pair's share
+xm3 cmc cmc vdd vdd sg13_lv_pmos w=13u l=0.13u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u  $ diode for the op-amp loads, 6.5 um fingers
+xm4 ref ref vdd vdd sg13_lv_pmos w=13u l=0.13u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u  $ balances xm3
 
 * power-down
 * Open the tail's source, or it leaks 0.7 uA at fast.
-xmfoot foot pdb vss vss sg13_lv_nmos w={16u*size} l=0.13u ng=2 ad={0.34u*16u*size/2} as={0.68u*16u*size/2} pd={2*(16u*size/2+0.34u)} ps={4*(16u*size/2+0.34u)}  $ 43 Ohm, 10 mV at 230 uA
+xmfoot foot pdb vss vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u  $ 43 Ohm, 10 mV at 240 uA
 xmpd1 ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmpd2 cmc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmpd3 ref pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -42,9 +42,17 @@ cwo2 outn vss 10f
 .ends stage_network
 
 * The stability bench opens the loop between the amplifier and the network.
-.subckt stage inp inn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 ibo ibc pd pdb vdd vss ri=4k ra=2.8k rb=1.2k rt=1k cn=1p cf=50f size=1
+.subckt stage inp inn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 ibo ibc pd pdb vdd vss ri=4k ra=2.8k rb=1.2k rt=1k cn=1p cf=50f
 xnet inp inn sump sumn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss stage_network
 + ri={ri} ra={ra} rb={rb} rt={rt} cn={cn} cf={cf}
-xamp sumn sump outp outn cmc ibo pd pdb vdd vss opamp size={size}
-xcm outp outn vcm cmc ibc pd pdb vdd vss cmfb size={size}
+xamp sumn sump outp outn cmc ibo pd pdb vdd vss opamp
+xcm outp outn vcm cmc ibc pd pdb vdd vss cmfb
 .ends stage
+
+* Stage with the quarter-size op-amp and CMFB
+.subckt stage_q inp inn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 ibo ibc pd pdb vdd vss ri=4k ra=2.8k rb=1.2k rt=1k cn=1p cf=50f
+xnet inp inn sump sumn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss stage_network
++ ri={ri} ra={ra} rb={rb} rt={rt} cn={cn} cf={cf}
+xamp sumn sump outp outn cmc ibo pd pdb vdd vss opamp_q
+xcm outp outn vcm cmc ibc pd pdb vdd vss cmfb_q
+.ends stage_q

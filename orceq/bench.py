@@ -108,7 +108,7 @@ def stage_parameters():
     stages = []
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].lower().startswith("xs") and "stage" in words:
+        if words and words[0].lower().startswith("xs") and {"stage", "stage_q"} & set(words):
             stages.append(dict(word.split("=", 1) for word in words if "=" in word))
     if len(stages) != 3 or any(not {"rt", "cn"} <= set(stage) for stage in stages):
         raise BenchError(f"circuit/equalizer.spice: expected three stage lines with rt and cn, found {stages}")
