@@ -35,7 +35,7 @@ def probed_stage(text):
         first, second = tokens[1], tokens[2]
         probed = " ".join([tokens[0], first + "_amp", second + "_amp", *tokens[3:]])
         probes = f"vamp1 {first} {first}_amp 0\nvamp2 {second} {second}_amp 0"
-        text = text.replace(amplifier[0], probed + "\n" + probes)
+        text = "\n".join(probed + "\n" + probes if line == amplifier[0] else line for line in text.splitlines()) + "\n"
         text, opened = re.subn(rf"(?im)^\.subckt\s+{cell}\s", f".subckt {cell}_probed ", text)
         text, closed = re.subn(rf"(?im)^\.ends\s+{cell}\s*$", f".ends {cell}_probed", text)
         if opened != 1 or closed != 1:
