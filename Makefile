@@ -5,7 +5,7 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv logic model test signoff eye sim clean
+.PHONY: all venv logic model layout test signoff eye sim clean
 
 all: venv logic model
 
@@ -27,6 +27,10 @@ model: build/orceq_stage.osdi
 build/orceq_stage.osdi: model/orceq_stage.va
 	mkdir -p build
 	openvaf $< -o $@
+
+# Op-amp and CMFB drawn from the kit's PCells
+layout: venv
+	$(PY) layout/draw.py
 
 test: venv
 	$(PY) -m pytest -q tests

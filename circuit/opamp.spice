@@ -59,13 +59,4 @@ xmpd1 ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 xmpd3 x1p pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmpd4 x1n pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* wire loads
-cwx1p x1p vss 3f
-cwx1n x1n vss 3f
-cwoutp outp vss 5f
-cwoutn outn vss 5f
-cwtail tail vss 2f
-cwhead head vss 5f
-cwfoot foot vss 5f
-
 .ends opamp

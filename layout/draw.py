@@ -1,0 +1,498 @@
+"""Op-amp and CMFB layout."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "layout"
+GRID = 0.005
+
+# GDS layers
+ACTIV, POLY, CONT, NWELL = 1, 5, 6, 31
+METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67}
+VIA = {1: 19, 2: 29, 3: 49, 4: 66}
+TOPVIA1, TOPMETAL1 = 125, 126
+PIN, TEXT = 2, 25
+
+# wiring pitches
+JOG = 0.3
+JOG_PITCH = 0.8
+SLOT_MARGIN = 0.8
+TRACK_GAP = 0.5
+WIDE = {"vdd", "vss", "head", "foot", "outp", "outn", "tail"}
+
+# Placement of each cell, left to right.
+# A row entry is a device name, or (name, units) to split a device into equal units,
+# or ("abba", a, b, units) for a common-centroid pair, or ("dummy", like) for a shorted dummy.
+# Sizes and nets come from the schematic, so a changed finger count needs no edit here.
+PLACEMENT = {
+    "opamp": {
+        "top": ["xcp", "xrzp", "tap",
+                ("xmhead", 2, 0),
+                ("abba", "xm6p", "xm6n", 4),
+                ("abba", "xm4p", "xm4n", 2),
+                "xm5p", "xm5n", "xmpd3", "xmpd4", "xmlinkp",
+                ("xmhead", 2, 1),
+                "tap", "xrzn", "xcn"],
+        "bottom": ["tap",
+                   ("xmfoot", 2, 0),
+                   ("abba", "xm7p", "xm7n", 11),
+                   "xm8p", ("xm0", 4, 0), ("xm0", 4, 1), "xmb1", ("xm0", 4, 2), ("xm0", 4, 3), "xm8n",
+                   ("dummy", "xm1"), ("abba", "xm1", "xm2", 2), ("dummy", "xm2"),
+                   "xmpd1", "xmlinkn",
+                   ("xmfoot", 2, 1),
+                   "xrg", "tap"],
+    },
+    "cmfb": {
+        "top": ["xcsp", "xrsp", "tap",
+                ("abba", "xm3", "xm4", 1),
+                "xmpd2", "xmpd3",
+                "tap", "xrsn", "xcsn"],
+        "bottom": ["tap",
+                   ("xmfoot", 2, 0),
+                   ("dummy", "xm1"), ("abba", "xm1", "xm2", 2), ("dummy", "xm2"),
+                   ("xm0", 2, 0), "xmb1", ("xm0", 2, 1),
+                   "xmpd1",
+                   ("xmfoot", 2, 1),
+                   "tap"],
+    },
+}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1, datatype=0):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer, datatype=datatype))
+
+
+def via_stack(cell, x, y, low, high, pad=0.4):
+    """Vias from metal low to metal high at (x, y), with pads on the metals between."""
+    for level in range(low, high):
+        rect(cell, VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        if level > low:
+            rect(cell, METAL[level], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def microns(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6}
+    match = re.fullmatch(r"([-+0-9.eE]+)([unp]?)", text.strip())
+    if not match:
+        raise SystemExit(f"size {text!r} is not in microns")
+    return float(match[1]) * scale.get(match[2], 1e6)
+
+
+# Read the schematic
+
+def read_cell(name):
+    """Devices of one subcircuit: name -> (model, nets, parameters)."""
+    text = (ROOT / "circuit" / f"{name}.spice").read_text()
+    text = re.sub(r"\$.*", "", text).replace("\n+", " ")
+    body = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not body:
+        raise SystemExit(f"circuit/{name}.spice has no subcircuit {name}")
+    ports = body[1].split()
+    devices = {}
+    for line in body[2].splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if not words[0].lower().startswith("x"):
+            raise SystemExit(f"{name}: {words[0]} is no kit device and has no layout")
+        nets = [word for word in words[1:] if "=" not in word]
+        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        devices[words[0].lower()] = (nets[-1], nets[:-1], parameters)
+    return ports, devices
+
+
+# Kit devices
+
+class Kit:
+    def __init__(self):
+        self.requests = {}
+
+    def name(self, kind, params):
+        key = kind + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
+        key = re.sub(r"[^A-Za-z0-9_]", "p", key)
+        self.requests[key] = (kind, params)
+        return key
+
+    def build(self):
+        """Draw every requested device through KLayout, one PCell at a time, and read them back."""
+        OUT.mkdir(parents=True, exist_ok=True)
+        listing = OUT / "devices.json"
+        listing.write_text(json.dumps([[key, kind, params] for key, (kind, params) in self.requests.items()]))
+        python = os.environ.get("KLAYOUT_PYTHON") or os.environ.get("PYTHON_EXE")
+        if not python:
+            raise SystemExit("set PYTHON_EXE to a Python that has the klayout module")
+        subprocess.run([python, str(ROOT / "layout" / "pcells.py"), str(listing), str(OUT / "devices.gds")], check=True)
+        library = gdstk.read_gds(str(OUT / "devices.gds"))
+        self.cells = {}
+        for cell in library.cells:
+            # Drop the PCells' pin shapes and texts; the top cell carries its own port labels.
+            keep = [p for p in cell.polygons if p.datatype != PIN]
+            cell.remove(*cell.polygons)
+            cell.remove(*cell.labels)
+            cell.add(*keep)
+            self.cells[cell.name] = cell
+        return library
+
+
+def layer_boxes(cell, layer, datatype=0):
+    return sorted((tuple(p.bounding_box()[0]) + tuple(p.bounding_box()[1])) for p in cell.polygons
+                  if p.layer == layer and p.datatype == datatype)
+
+
+# Slots: one device or tap, with its jogs to the channel
+
+class Slot:
+    """A placed piece of a row, in the row's frame: y grows away from the channel."""
+
+    def __init__(self, width):
+        self.width = width
+        self.jogs = []
+
+    def jog_positions(self, count):
+        middle = self.width / 2
+        return [middle + (i - (count - 1) / 2) * JOG_PITCH for i in range(count)]
+
+
+class MosSlot(Slot):
+    def __init__(self, kit, model, nets, finger_width, length, fingers):
+        self.kind = "pmos" if "pmos" in model else "nmos"
+        self.cell = kit.name(self.kind, {"w": f"{finger_width * fingers:.3f}u", "l": f"{length:.3f}u", "ng": fingers})
+        self.nets = nets
+        self.finger_width, self.length, self.fingers = finger_width, length, fingers
+        self.active = 0.0
+
+    def size(self, kit):
+        device = kit.cells[self.cell]
+        active = max(layer_boxes(device, ACTIV), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+        self.active = active[2] - active[0]
+        Slot.__init__(self, max(self.active, 3 * JOG_PITCH) + SLOT_MARGIN)
+
+    def draw(self, cell, kit, place):
+        drain, gate, source, _ = self.nets
+        device = kit.cells[self.cell]
+        wf = self.finger_width
+        offset = (self.width - self.active) / 2
+        # Gate side toward the channel: local y runs from the gate bar (0) away from it.
+        top = wf + 0.52
+
+        def put(layer, x0, y0, x1, y1):
+            place.rect(cell, layer, x0 + offset, top - y1, x1 + offset, top - y0)
+
+        place.reference(cell, device, offset, top, x_reflection=True)
+        gates = [box for box in layer_boxes(device, POLY) if box[3] - box[1] > wf]
+        strips = [box for box in layer_boxes(device, METAL[1]) if box[1] <= 0 and box[3] >= wf]
+        strips = sorted({(box[0], box[2]) for box in strips})
+        centres = [(box[0] + box[2]) / 2 for box in gates]
+
+        # Join the gates with a contacted poly bar
+        x0 = min(gates[0][0], centres[0] - 0.2)
+        x1 = max(gates[-1][2], centres[-1] + 0.2)
+        put(POLY, x0, wf + 0.10, x1, wf + 0.52)
+        for centre in centres:
+            put(CONT, centre - 0.08, wf + 0.23, centre + 0.08, wf + 0.39)
+        put(METAL[1], x0, wf + 0.20, x1, wf + 0.46)
+        middle = (x0 + x1) / 2
+        put(VIA[1], middle - 0.095, wf + 0.235, middle + 0.095, wf + 0.425)
+
+        # Run drains and sources past the active to their straps
+        bands = {"gate": (wf + 0.18, wf + 0.48), "drain": (-0.91, -0.60), "source": (-1.61, -1.30)}
+        for index, (sx0, sx1) in enumerate(strips):
+            band = bands["source" if index % 2 == 0 else "drain"]
+            centre = (sx0 + sx1) / 2
+            put(METAL[1], sx0, band[0], sx1, 0)
+            put(METAL[1], centre - 0.12, band[0], centre + 0.12, band[1])
+            put(VIA[1], centre - 0.095, (band[0] + band[1]) / 2 - 0.095, centre + 0.095, (band[0] + band[1]) / 2 + 0.095)
+        for low, high in bands.values():
+            place.rect(cell, METAL[2], 0.2, top - high, self.width - 0.2, top - low)
+
+        # Jog each terminal's strap to the channel
+        for x, (net, key) in zip(self.jog_positions(3), [(gate, "gate"), (source, "source"), (drain, "drain")]):
+            low, high = bands[key]
+            self.jogs.append((net, x, top - (low + high) / 2, 2))
+        self.depth = top + 1.61
+
+
+class ResistorSlot(Slot):
+    def __init__(self, kit, model, nets, width, length):
+        self.cell = kit.name(model, {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "b": 0})
+        self.nets = nets[:2]
+        self.body_width, self.body_length = width, length
+        Slot.__init__(self, length + 1.22 + SLOT_MARGIN + 0.8)
+
+    def size(self, kit):
+        pass
+
+    def draw(self, cell, kit, place):
+        # Lay the body along the row, heads at both ends
+        device = kit.cells[self.cell]
+        left = 0.4 + 0.61
+        base = 0.8
+        place.reference(cell, device, left, base + self.body_width + 0.2, rotation=-1)
+        heads = [left - 0.28, left + self.body_length + 0.28]
+        centre_y = base + 0.2 + self.body_width / 2
+        for net, x in zip(self.nets, heads):
+            place.via_stack(cell, x, centre_y, 1, 2)
+            place.rect(cell, METAL[2], x - 0.15, centre_y - 0.3, x + 0.15, centre_y + 0.3)
+            self.jogs.append((net, x, centre_y, 2))
+        self.depth = base + self.body_width + 0.8
+
+
+class CapacitorSlot(Slot):
+    def __init__(self, kit, nets, width, length):
+        self.cell = kit.name("cmim", {"w": f"{width:.3f}u", "l": f"{length:.3f}u"})
+        self.top_net, self.bottom_net = nets[0], nets[1]
+        self.side = width
+        Slot.__init__(self, width + 1.2 + 2.2 + SLOT_MARGIN + 0.6)
+
+    def size(self, kit):
+        pass
+
+    def draw(self, cell, kit, place):
+        device = kit.cells[self.cell]
+        plate = layer_boxes(device, METAL[5])[0]
+        top = layer_boxes(device, TOPMETAL1)[0]
+        x0, y0 = 0.4 - plate[0], 0.8 - plate[1]
+        place.reference(cell, device, x0, y0)
+
+        # Bring the top plate out to a Metal5 island beside the plate
+        island = x0 + plate[2] + 1.6
+        low = y0 + top[1]
+        place.rect(cell, TOPMETAL1, x0 + top[2] - 0.5, low, island + 0.82, low + 1.64)
+        place.rect(cell, TOPVIA1, island - 0.21, low + 0.61, island + 0.21, low + 1.03)
+        place.rect(cell, METAL[5], island - 0.6, low + 0.22, island + 0.6, low + 1.42)
+        self.jogs.append((self.top_net, island, low + 0.82, 5))
+        self.jogs.append((self.bottom_net, x0 + self.side / 2, y0 + plate[1] + 0.3, 5))
+        self.depth = y0 + plate[3]
+
+
+class TapSlot(Slot):
+    """Where the row's well or substrate tap reaches the channel."""
+
+    def __init__(self):
+        Slot.__init__(self, 1.6)
+
+    def size(self, kit):
+        pass
+
+    def draw(self, cell, kit, place):
+        self.depth = 0
+
+
+# Rows
+
+class Place:
+    """Maps a slot's frame into the cell: the bottom row hangs below the channel, the top row stands above it."""
+
+    def __init__(self, x, y, up):
+        self.x, self.y, self.sign = x, y, 1 if up else -1
+
+    def point(self, x, y):
+        return self.x + x, self.y + self.sign * y
+
+    def rect(self, cell, layer, x0, y0, x1, y1, datatype=0):
+        a, b = self.point(x0, y0), self.point(x1, y1)
+        rect(cell, layer, a[0], a[1], b[0], b[1], datatype)
+
+    def via_stack(self, cell, x, y, low, high):
+        px, py = self.point(x, y)
+        via_stack(cell, px, py, low, high)
+
+    def reference(self, cell, device, x, y, x_reflection=False, rotation=0):
+        # The bottom row mirrors every device about the channel's axis.
+        px, py = self.point(x, y)
+        flip = x_reflection != (self.sign < 0)
+        angle = rotation * 3.141592653589793 / 2
+        if rotation and self.sign < 0:
+            angle = -angle
+        cell.add(gdstk.Reference(device, (snap(px), snap(py)), rotation=angle, x_reflection=flip))
+
+
+def expand(entry, devices, kit):
+    """Slots for one placement entry."""
+    if entry == "tap":
+        return [TapSlot()]
+    if isinstance(entry, str):
+        entry = (entry, 1, 0)
+    if entry[0] == "abba":
+        _, first, second, unit = entry
+        a = expand_units(first, devices, kit, unit)
+        b = expand_units(second, devices, kit, unit)
+        if len(a) != len(b) or len(a) % 2:
+            raise SystemExit(f"{first} and {second} do not split into an even number of equal units")
+        order = []
+        for i in range(0, len(a), 2):
+            order += [a[i], b[i], b[i + 1], a[i + 1]] if (i // 2) % 2 == 0 else [b[i], a[i], a[i + 1], b[i + 1]]
+        return order
+    if entry[0] == "dummy":
+        model, nets, parameters = devices[entry[1]]
+        rail = "vdd" if "pmos" in model else "vss"
+        fingers = int(parameters.get("ng", 1))
+        slot = MosSlot(kit, model, [rail] * 4, microns(parameters["w"]) / fingers, microns(parameters["l"]), 1)
+        return [slot]
+    name, parts, index = entry
+    return [expand_units(name, devices, kit, None, parts)[index]]
+
+
+def expand_units(name, devices, kit, unit=None, parts=1):
+    model, nets, parameters = devices[name]
+    if model.startswith("sg13_"):
+        fingers = int(parameters.get("ng", 1))
+        finger_width = microns(parameters["w"]) / fingers
+        if unit is None:
+            sizes = [fingers // parts + (1 if i < fingers % parts else 0) for i in range(parts)]
+        else:
+            if fingers % unit:
+                raise SystemExit(f"{name}: {fingers} fingers do not split into units of {unit}")
+            sizes = [unit] * (fingers // unit)
+        if 0 in sizes:
+            raise SystemExit(f"{name}: {fingers} fingers can not fill {parts} parts")
+        return [MosSlot(kit, model, nets, finger_width, microns(parameters["l"]), size) for size in sizes]
+    if model in ("rppd", "rhigh"):
+        return [ResistorSlot(kit, model, nets, microns(parameters["w"]), microns(parameters["l"]))]
+    if model == "cap_cmim":
+        return [CapacitorSlot(kit, nets, microns(parameters["w"]), microns(parameters["l"]))]
+    raise SystemExit(f"{name}: no layout for {model}")
+
+
+def draw_cell(name, kit, rows):
+    ports, devices = rows
+    cell = gdstk.Cell(name)
+    placement = PLACEMENT[name]
+    slots = {side: [slot for entry in placement[side] for slot in expand(entry, devices, kit)] for side in ("top", "bottom")}
+    placed = set()
+    for entry in placement["top"] + placement["bottom"]:
+        if isinstance(entry, str):
+            placed.add(entry)
+        elif entry[0] == "abba":
+            placed.update(entry[1:3])
+        elif entry[0] != "dummy":
+            placed.add(entry[0])
+    missing = set(devices) - placed
+    if missing:
+        raise SystemExit(f"{name}: no place for {sorted(missing)}")
+    return cell, slots, ports
+
+
+def size_rows(slots, kit):
+    """Size every slot and request the tap strip that spans each row's taps."""
+    spans = {}
+    for side, up in (("top", True), ("bottom", False)):
+        x, taps = 0.0, []
+        for slot in slots[side]:
+            slot.size(kit)
+            if isinstance(slot, TapSlot):
+                taps.append((x, x + slot.width))
+            x += slot.width
+        if len(taps) < 2:
+            raise SystemExit(f"the {side} row needs a tap at each end")
+        first, last = taps[0][0] + 0.2, taps[-1][1] - 0.2
+        kind = "ntap1" if up else "ptap1"
+        spans[side] = (first, last, taps, kit.name(kind, {"w": "1u", "l": f"{last - first:.3f}u"}))
+    return spans
+
+
+def finish_cell(cell, slots, ports, kit, spans):
+    # Find the channel's nets
+    nets = []
+    for side in slots.values():
+        for slot in side:
+            for net in getattr(slot, "nets", []) + [getattr(slot, "top_net", None), getattr(slot, "bottom_net", None)]:
+                if net and net not in nets:
+                    nets.append(net)
+
+    # Stack the channel's tracks, supplies at the edges
+    order = ["vss"] + [net for net in nets if net not in ("vdd", "vss")] + ["vdd"]
+    tracks, y = {}, 1.0
+    for net in order:
+        width = 1.0 if net in WIDE else 0.5
+        tracks[net] = (y + width / 2, width)
+        y += width + TRACK_GAP
+    channel = y + 0.5
+
+    # Draw each row
+    jogs = []
+    for side, up in (("top", True), ("bottom", False)):
+        x, depth = 0.0, 0.0
+        base = channel if up else 0.0
+        level = 5 if up else 3
+        for slot in slots[side]:
+            place = Place(x, base, up)
+            slot.draw(cell, kit, place)
+            depth = max(depth, slot.depth)
+            for net, jx, jy, low in slot.jogs:
+                px, py = place.point(jx, jy)
+                jogs.append((net, px, py, low, level))
+            x += slot.width
+
+        # Tap the row along its far edge
+        first, last, taps, tap_name = spans[side]
+        rail = "vdd" if up else "vss"
+        y0 = channel + depth + 0.6 if up else -depth - 1.6
+        cell.add(gdstk.Reference(kit.cells[tap_name], (snap(last), snap(y0)), rotation=3.141592653589793 / 2))
+        for x0, x1 in taps:
+            jogs.append((rail, (x0 + x1) / 2, y0 + 0.5, 1, level))
+        if up:
+            rect(cell, NWELL, taps[0][0], channel, taps[-1][1], y0 + 1.24)
+
+    # Jog every terminal to its track
+    for net, x, y, low, level in jogs:
+        track_y, width = tracks[net]
+        if low < level:
+            via_stack(cell, x, y, low, level)
+        below = y < track_y
+        rect(cell, METAL[level], x - JOG / 2, y - 0.2 if below else y + 0.2, x + JOG / 2, track_y + (0.15 if below else -0.15))
+        rect(cell, VIA[3] if level == 3 else VIA[4], x - 0.095, track_y - 0.095, x + 0.095, track_y + 0.095)
+
+    # Run the tracks under their jogs and label the ports
+    for net, (track_y, width) in tracks.items():
+        xs = [x for jog_net, x, *_ in jogs if jog_net == net]
+        if not xs:
+            raise SystemExit(f"{cell.name}: net {net} reaches no device")
+        x0, x1 = min(xs) - 0.4, max(xs) + 0.4
+        rect(cell, METAL[4], x0, track_y - width / 2, x1, track_y + width / 2)
+        if net in ports:
+            rect(cell, METAL[4], x0, track_y - width / 2, x1, track_y + width / 2, PIN)
+            cell.add(gdstk.Label(net, (snap(x0 + 0.2), snap(track_y)), layer=METAL[4], texttype=TEXT))
+    missing = set(ports) - set(tracks)
+    if missing:
+        raise SystemExit(f"{cell.name}: ports {sorted(missing)} reach no device")
+    return cell
+
+
+def main():
+    names = sys.argv[1:] or list(PLACEMENT)
+    kit = Kit()
+    drafts = {}
+    for name in names:
+        print(f"layout: reading circuit/{name}.spice", flush=True)
+        drafts[name] = draw_cell(name, kit, read_cell(name))
+
+    # Size the rows on the devices, then add the tap strips they need
+    kit.build()
+    spans = {name: size_rows(slots, kit) for name, (cell, slots, ports) in drafts.items()}
+    kit.build()
+
+    # Place, wire and write each cell
+    for name, (cell, slots, ports) in drafts.items():
+        finish_cell(cell, slots, ports, kit, spans[name])
+        out = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        out.add(cell, *cell.dependencies(True))
+        out.write_gds(str(OUT / f"{name}.gds"))
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        print(f"layout: wrote build/layout/{name}.gds, {x1 - x0:.1f} x {y1 - y0:.1f} um", flush=True)
+
+
+if __name__ == "__main__":
+    main()
