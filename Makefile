@@ -5,7 +5,7 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv logic model layout test signoff eye sim clean
+.PHONY: all venv logic model layout layout-plot test signoff eye sim clean
 
 all: venv logic model
 
@@ -31,6 +31,9 @@ build/orceq_stage.osdi: model/orceq_stage.va
 # Op-amp and CMFB drawn from the kit's PCells
 layout: venv
 	$(PY) layout/draw.py
+
+layout-plot: layout
+	$(PY) layout/plot.py
 
 test: venv
 	$(PY) -m pytest -q tests
