@@ -45,8 +45,8 @@ xcv vref vss cap_cmim w=14u l=14u                                               
 xob ibb vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u     $ 20 uA, as the other outputs
 xbd ibb ibb bfoot vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     $ diode, as the op-amp's
 xbt btail ibb bfoot vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 20 uA tail
-xb1 bx vcm btail vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ feedback side, gm/ID about 18 at 10 uA
-xb2 by vref btail vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ matches xb1
+xb1 bx vcm btail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u   $ feedback side, 4 um2 for a 2 mV sigma offset
+xb2 by vref btail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u  $ matches xb1
 xb3 bx bx bhead vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ mirror load, on the head switch as xb5 so its drop gives no offset
 xb4 by bx bhead vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xb5 vcm by bhead vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u        $ sources freely, 10 x mirror at 100 uA

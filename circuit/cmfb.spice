@@ -5,12 +5,12 @@
 * output sensing
 xrsp outp cs vss rhigh w=1u l=28u b=0  $ 40 kOhm, 10x the feedback network
 xrsn outn cs vss rhigh w=1u l=28u b=0  $ 40 kOhm, 10x the feedback network
-xcsp outp cs cap_cmim w=5.5u l=5.5u    $ cancels the sense pole of the larger pair
-xcsn outn cs cap_cmim w=5.5u l=5.5u    $ cancels the sense pole of the larger pair
+xcsp outp cs cap_cmim w=4.5u l=4.5u    $ 30 fF, best common-mode margin at fast
+xcsn outn cs cap_cmim w=4.5u l=4.5u    $ 30 fF, best common-mode margin at fast
 
 * bias diode and tail
-xmb1 ib ib foot vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 4 um unit finger, as the op-amp's
-xm0 tail ib foot vss sg13_lv_nmos w=40u l=0.5u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u  $ 10 x diode, balanced against the loads' demand
+xmb1 ib ib foot vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u  $ two 2 um unit fingers
+xm0 tail ib foot vss sg13_lv_nmos w=42u l=0.5u ng=21 ad=7.48p as=7.48p pd=51.48u ps=51.48u  $ 10.5 x diode, balanced against the loads' demand
 
 * error amplifier
 * The pair runs at the input pair's current density, so vcm leaves its tail the same room.

@@ -24,8 +24,8 @@ xm8n x1n ib foot vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps
 
 * Cross-couple a small PMOS pair to cancel part of the x1 conductance for gain.
 * Keep its gm well below the total x1 conductance, because a larger pair latches.
-xm5p x1p x1n vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ 60% of x1 conductance
-xm5n x1n x1p vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ 60% of x1 conductance
+xm5p x1p x1n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ output devices' L, so its current tracks theirs
+xm5n x1n x1p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ output devices' L, so its current tracks theirs
 
 * output stage
 xm6p outp x1p head vdd sg13_lv_pmos w=140u l=0.13u ng=16 ad=23.8p as=26.78p pd=145.4u ps=163.6u  $ gm/ID 10.5, 9 A/m, 1.23 mA
@@ -34,8 +34,8 @@ xm7p outp ibo foot vss sg13_lv_nmos w=176u l=0.5u ng=44 ad=29.92p as=31.28p pd=1
 xm7n outn ibo foot vss sg13_lv_nmos w=176u l=0.5u ng=44 ad=29.92p as=31.28p pd=191u ps=199.6u  $ 1.23 mA, 44 x diode
 
 * Miller compensation
-xcp x1p zp cap_cmim w=7.5u l=7.5u  $ 85 fF, with the xm6 overlap |A|*f of 2.4 GHz
-xcn x1n zn cap_cmim w=7.5u l=7.5u  $ 85 fF, with the xm6 overlap |A|*f of 2.4 GHz
+xcp x1p zp cap_cmim w=5.5u l=5.5u  $ 45 fF, with the xm6 overlap |A|*f of 2.1 GHz at slow
+xcn x1n zn cap_cmim w=5.5u l=5.5u  $ 45 fF, with the xm6 overlap |A|*f of 2.1 GHz at slow
 xrzp zp outp vss rppd w=2u l=2.5u b=0  $ nulling zero near p2
 xrzn zn outn vss rppd w=2u l=2.5u b=0  $ nulling zero near p2
 
@@ -56,7 +56,7 @@ xmfoot foot pdb vss vss sg13_lv_nmos w=160u l=0.13u ng=16 ad=27.2p as=30.6p pd=1
 xmlinkn head pd foot vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ carries only leakage
 xmlinkp foot pdb head vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ carries only leakage
 xmpd1 ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpd3 x1p pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpd4 x1n pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpd3 x1p pdb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ shuts the outputs before the head charge reaches them
+xmpd4 x1n pdb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ shuts the outputs before the head charge reaches them
 
 .ends opamp

@@ -26,8 +26,8 @@ xm8n x1n ib foot vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 
 * Cross-couple a small PMOS pair to cancel part of the x1 conductance for gain.
 * Keep its gm well below the total x1 conductance, because a larger pair latches.
-xm5p x1p x1n vdd vdd sg13_lv_pmos w=0.75u l=0.2u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  $ 60% of x1 conductance
-xm5n x1n x1p vdd vdd sg13_lv_pmos w=0.75u l=0.2u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  $ 60% of x1 conductance
+xm5p x1p x1n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ output devices' L, so its current tracks theirs
+xm5n x1n x1p vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ output devices' L, so its current tracks theirs
 
 * output stage
 xm6p outp x1p head vdd sg13_lv_pmos w=35u l=0.13u ng=4 ad=5.95p as=8.925p pd=36.36u ps=54.54u  $ 0.31 mA, gm/ID 10.5
@@ -58,8 +58,8 @@ xmfoot foot pdb vss vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=6.8p as=10.2p pd=41.3
 xmlinkn head pd foot vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ carries only leakage
 xmlinkp foot pdb head vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ carries only leakage
 xmpd1 ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpd3 x1p pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpd4 x1n pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpd3 x1p pdb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ shuts the outputs before the head charge reaches them
+xmpd4 x1n pdb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ shuts the outputs before the head charge reaches them
 
 * wire loads
 cwx1p x1p vss 1f
