@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv logic model layout layout-plot test signoff eye sim clean
 
-all: venv logic model
+all: venv logic model layout
 
 # Python environment for the measurements and tests
 venv: $(VENV)/.done
