@@ -33,6 +33,73 @@ def branch_pole(freq, admittance):
     return _log_crossing(freq, phase, 45.0, falls[0])
 
 
+WEIGHTS = (1, 2, 4)
+
+
+def _check_weights(freq, weights):
+    freq = np.asarray(freq, float)
+    if len(freq) < 2 or np.any(freq <= 0):
+        raise ValueError("need at least 2 positive frequencies")
+    if set(weights) != set(WEIGHTS):
+        raise ValueError(f"need the admittance of weights {WEIGHTS}, got {sorted(weights)}")
+    checked = {}
+    for weight in WEIGHTS:
+        admittance = np.asarray(weights[weight], complex)
+        if admittance.shape != freq.shape:
+            raise ValueError(f"weight {weight}: {admittance.size} points against {freq.size} frequencies")
+        if not np.all(np.isfinite(admittance)):
+            raise ValueError(f"weight {weight}: non-finite admittance")
+        checked[weight] = admittance
+    return freq, checked
+
+
+def series_rc(freq, admittance, at):
+    """Return the series resistance and capacitance that match a branch admittance at frequency at."""
+    freq = np.asarray(freq, float)
+    if not freq[0] <= at <= freq[-1]:
+        raise ValueError(f"{at:.3g} Hz is outside the sweep ({freq[0]:.3g} to {freq[-1]:.3g} Hz)")
+    impedance = 1 / np.asarray(admittance, complex)
+    where = np.log(at)
+    real = np.interp(where, np.log(freq), impedance.real)
+    imag = np.interp(where, np.log(freq), impedance.imag)
+    if imag >= 0 or real < 0:
+        raise ValueError(f"branch is not a series R-C at {at:.3g} Hz (Z = {real:.4g} {imag:+.4g}j Ohm)")
+    return float(real), float(-1 / (2 * np.pi * at * imag))
+
+
+def kcode_branches(freq, enabled, disabled, at):
+    """Return, for each k code 1 to 7, the enabled pole in Hz and the disabled load (farads, pole in Hz or None).
+
+    enabled and disabled map each weight to the admittance of its branch driven alone at the T node,
+    switched on and off. The branches are linear and share the T node, so a k code's enabled
+    admittance is the sum over its set bits, and the disabled one the sum over its clear bits.
+    The enabled pole is read from the enabled sum alone. The disabled sum is taken as a series
+    R-C at frequency at (the stage's wp1), because an off switch leaks at low frequency and each
+    resistor's own capacitance lifts the phase again at GHz.
+    """
+    freq, enabled = _check_weights(freq, enabled)
+    _, disabled = _check_weights(freq, disabled)
+    results = {}
+    for code in range(1, 8):
+        on = sum(enabled[weight] for bit, weight in enumerate(WEIGHTS) if code >> bit & 1)
+        pole = branch_pole(freq, on)
+        off = [disabled[weight] for bit, weight in enumerate(WEIGHTS) if not code >> bit & 1]
+        if off:
+            resistance, capacitance = series_rc(freq, sum(off), at)
+            load_pole = 1 / (2 * np.pi * resistance * capacitance)
+        else:
+            capacitance, load_pole = 0.0, None
+        results[code] = (pole, capacitance, load_pole)
+    return results
+
+
+def enabled_share(freq, enabled, disabled, at):
+    """Return the disabled capacitance of every weight as a share of the enabled one, both at frequency at."""
+    freq, enabled = _check_weights(freq, enabled)
+    _, disabled = _check_weights(freq, disabled)
+    return series_rc(freq, sum(disabled.values()), at)[1] / series_rc(freq, sum(enabled.values()), at)[1]
+
+
 def stage_zero(freq, response, k):
     """Return the zero in Hz of a shelf response of high-frequency gain k.
 

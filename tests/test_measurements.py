@@ -80,6 +80,62 @@ def test_pole_from_committed_case():
     assert pole.branch_pole(freq, admittance) > 0
 
 
+# k bank with disabled branches
+
+def kbank_branches(freq, resistance, capacitance, share):
+    """Unit branches RT/w with w*C when on, and RT/w with share*w*C when off."""
+    enabled = {weight: rc_branch(freq, resistance / weight, weight * capacitance) for weight in pole.WEIGHTS}
+    disabled = {weight: rc_branch(freq, resistance / weight, share * weight * capacitance) for weight in pole.WEIGHTS}
+    return enabled, disabled
+
+
+def test_kcode_branches_read_the_enabled_pole_at_every_code():
+    freq = np.logspace(5, 11, 1201)
+    wp1 = 1 / (2 * np.pi * 2e3 * 0.6e-12)
+    enabled, disabled = kbank_branches(freq, 2e3, 0.6e-12, 0.12)
+    codes = pole.kcode_branches(freq, enabled, disabled, wp1)
+    for code, (found, _, _) in codes.items():
+        assert found == pytest.approx(wp1, rel=2e-3), f"k code {code}"
+
+    # the whole admittance at k code 1 reads well away from the enabled pole
+    whole = enabled[1] + disabled[2] + disabled[4]
+    assert abs(pole.branch_pole(freq, whole) / wp1 - 1) > 0.05
+
+
+def test_kcode_branches_disabled_load_and_pole():
+    freq = np.logspace(5, 11, 1201)
+    wp1 = 1 / (2 * np.pi * 2e3 * 0.6e-12)
+    enabled, disabled = kbank_branches(freq, 2e3, 0.6e-12, 0.12)
+    codes = pole.kcode_branches(freq, enabled, disabled, wp1)
+    assert codes[1][1] == pytest.approx(0.12 * 6 * 0.6e-12, rel=1e-2)
+    assert codes[6][1] == pytest.approx(0.12 * 0.6e-12, rel=1e-3)
+    assert codes[6][2] == pytest.approx(1 / (2 * np.pi * 2e3 * 0.12 * 0.6e-12), rel=1e-3)
+    assert codes[7][1:] == (0.0, None)
+
+
+def test_enabled_share_known_answer():
+    freq = np.logspace(5, 11, 1201)
+    enabled, disabled = kbank_branches(freq, 2e3, 0.6e-12, 0.05)
+    assert pole.enabled_share(freq, enabled, disabled, 1e8) == pytest.approx(0.05, rel=2e-2)
+    enabled, disabled = kbank_branches(freq, 2e3, 0.6e-12, 0.10)
+    assert pole.enabled_share(freq, enabled, disabled, 1e8) == pytest.approx(0.10, rel=2e-2)
+
+
+def test_kcode_branches_refuse_garbled_input():
+    freq = np.logspace(5, 11, 301)
+    enabled, disabled = kbank_branches(freq, 2e3, 0.6e-12, 0.12)
+    with pytest.raises(ValueError):
+        pole.kcode_branches(freq, {1: enabled[1], 2: enabled[2]}, disabled, 1e8)
+    with pytest.raises(ValueError):
+        pole.kcode_branches(freq, enabled, {**disabled, 4: disabled[4][:-1]}, 1e8)
+    with pytest.raises(ValueError):
+        pole.kcode_branches(freq, {**enabled, 2: np.full(freq.shape, np.nan + 0j)}, disabled, 1e8)
+    with pytest.raises(ValueError):
+        pole.kcode_branches(freq, enabled, {weight: -value for weight, value in disabled.items()}, 1e8)
+    with pytest.raises(ValueError):
+        pole.kcode_branches(freq, enabled, disabled, 1e12)
+
+
 def test_stage_zero_of_ideal_shelf():
     freq = np.logspace(4, 9, 1001)
     zero, k = 1e6, 3.0
