@@ -10,12 +10,14 @@ xb4 t k2 c0 c1 c2 c3 c4 vcm pd pdb vdd vss shunt_branch rt={rt} cn={cn} weight=4
 * Every weight has the same time constant: RT/weight in series with weight*C.
 .subckt shunt_branch t en c0 c1 c2 c3 c4 vcm pd pdb vdd vss rt=1k cn=1p weight=1
 .param wr={2u*weight}
-.param wen={40000/rt*weight*1u}
-.param lr={(0.985*rt - 2*35e-6*weight/wr)*(wr+0.006u)/(260*weight)}
+.param wen={30000/rt*weight*1u}
+.param lr={(0.98*rt - 2*35e-6*weight/wr)*(wr+0.006u)/(260*weight)}
 
 * series resistor and trimmed capacitor
+* The switches take 2% of RT, and the resistor the rest. Ron rises 18% from 0 to 85 C,
+* and the replica gives its switches the same share, so that drift cancels.
 xr t top vss rppd w={wr} l={lr}
-xc top en c0 c1 c2 c3 c4 vss capbank cn={weight*cn} wen={wen}
+xc top en c0 c1 c2 c3 c4 vdd vss capbank cn={weight*cn} wen={wen}
 
 * power-down hold on the series-capacitor node
 xhn top pd vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -2,14 +2,14 @@
 
 .subckt replica vc vth chgb rst en c0 c1 c2 c3 c4 vdd vss
 .param cn=2p rtot=3.98k wr=2u
-.param wen={40000/rtot*1u}
-.param lr={(0.985*rtot - 30 - 2*35e-6/wr)*(wr+0.006u)/260}
+.param wen={30000/rtot*1u}
+.param lr={(0.98*rtot - 30 - 2*35e-6/wr)*(wr+0.006u)/260}
 
 * charge path, PMOS Ron of about 30 Ohm taken out of the resistor
 * The unit is twice the 1 pF one, so the comparator's sampling gate is a small share of it.
 xmc a chgb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=26.8u pd=26.8u
 xr a vc vss rppd w={wr} l={lr}
-xb vc en c0 c1 c2 c3 c4 vss capbank cn={cn} wen={wen}
+xb vc en c0 c1 c2 c3 c4 vdd vss capbank cn={cn} wen={wen}    $ switches at the stages' 2% share of R
 
 * reset
 xmr vc rst vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
