@@ -18,4 +18,40 @@ At the 100 m k codes the disabled unit branches of each k bank still load the T 
 
 The switch width scales with 1/RT, so its junction share of C scales with wp1. Stage 2 and 3 therefore carry more parasitic capacitance than the replica and read 1.6 to 4.4% low, and stage 1 less.
 
-The wp1 row is the pole of the enabled shunt branch, so the k bank is now three `shunt_branch` subcircuits, and the trim bench drives only the branches that the stage's k code enables. The disabled branches' load on the T node is real and stays in every stage response, where the flatness, boost and eye rows see it. To centre the stages on the replica, each stage's unit capacitor is sized below 1/(2π·wp1·RT) by the parasitic share measured at tt (0.6%, 2.6% and 3.3% in stages 1, 2 and 3). The trim bench then reads −1.3 to +1.4% over the corners, against −4.3 to −0.2% before, and stage 3 stays inside ±5% over the 10 mismatch samples (−2.4% worst, against −5.4% before).
+The wp1 row is the pole of the enabled shunt branch, so the k bank is three `shunt_branch` subcircuits, and the trim bench drives the enabled branches alone. The disabled branches' load on the T node is real and stays in every stage response, where the flatness, boost and eye rows see it. To centre the stages on the replica, each stage's unit capacitor is sized below 1/(2π·wp1·RT) by the parasitic share measured at tt (0.6%, 2.6% and 3.3% in stages 1, 2 and 3). The trim bench then reads −1.3 to +1.4% over the corners, against −4.3 to −0.2% before, and stage 3 stays inside ±5% over the 10 mismatch samples (−2.4% worst, against −5.4% before).
+
+## Disabled k branches and the capacitor range
+
+The first bank put every segment switch and the branch switch on one shared bottom plate, so a disabled branch floated that plate on the junctions and overlaps of six switches. That is RT/w in series with p·w·C on the T node, with p the disabled capacitance per unit weight as a share of the unit capacitor. A one-RC fit of the whole T-node admittance reads this second branch as a shift of wp1, so the trim bench never fits the whole admittance. It drives every unit branch of every stage alone at its T node, once switched on and once off, in one .ac deck at the held code. The enabled admittance of a k code is the sum of its set weights and gives wp1 at its 45° phase, and the sum of the clear weights gives the disabled load Cd as a series R-C at the stage's wp1 target. Every k code 1 to 7 is printed (wp1_errorN_kK_pct, disabled_loadN_kK_pf, disabled_poleN_kK_mhz), and wp1_errorN_pct is the worst over the k codes.
+
+Each capacitor of the bank now has its own switch, as wide as its share of the unit capacitor, and a segment's gate is its code bit ANDed with the branch enable by a kit cell. A disabled branch then floats each plate on one drain, and every part keeps the same Ron·C. The switches take 2% of RT (1.5% before), in the stages and in the replica alike, so Ron's rise with temperature cancels between them. The code now spans 0.72 to 1.47 of the nominal capacitor in 31 steps (0.77 to 1.43 before), and the unit capacitors were re-trimmed to 3.477, 1.039 and 0.559 pF.
+
+| p, share of the unit capacitor | stage 1 | stage 2 | stage 3 |
+|---|---|---|---|
+| shared bottom plate, tt / slow / fast | 0.97 / 1.03 / 0.93% | 8.8 / 9.0 / 8.7% | 11.7 / 12.0 / 11.4% |
+| own switch per capacitor, tt / slow / fast | 0.68 / 0.76 / 0.62% | 2.9 / 3.3 / 2.7% | 4.3 / 4.8 / 3.9% |
+
+At tt stage 3's Cd falls from 0.40 pF to 0.14 pF at k code 1 and its pole rises from 632 MHz to 2.4 GHz. At fast (85 C) an off switch leaks enough at 4 MHz that stage 1's disabled load no longer reads as a series R-C, so its printed pole (tens of MHz) is the leakage and not a capacitance.
+
+These figures come from `signoff sim signoff/orceq.toml trim` on the schematic (transistor netlists with estimated wire loads, no layout), runs build/so_s1 (before) and build/so_s2, so_s4 and so_s5 (after).
+
+| Figure, worst over k codes 1 to 7 | tt | slow | fast |
+|---|---|---|---|
+| calibrated code | 12 | 4 | 21 |
+| wp1 error, stage 1 / 2 / 3 | −1.06 / −1.01 / −1.20% | +1.13 / +1.27 / +1.16% | −0.44 / −0.22 / +0.34% |
+| wp1 error over 10 fixed-seed mismatch samples | −1.7 to +1.9% (codes 11 and 12) | | |
+
+## Range
+
+The trim bench reads SIGNOFF_RCSCALE (default 1), which scales rppd's sheet resistance after the corner header, so every RT unit and the replica resistor move together. The rows trim_code_rc_spread and wp1_rc_spread_stage1 to 3 set it to 0.7 and 1.3 at tt. The code lands on 29 at 0.7 and on 2 at 1.3, and wp1 stays within −0.7 to +1.2% at every k code. Stacked on the slow or fast corner's own RC the scale leaves the code range (0 at slow and 1.3, 31 at fast and 0.7, −12% and +19% of wp1), which is outside the specification's ±30%.
+
+## Drift across temperature
+
+The trim_drift bench runs the trim bench with `--drift`. It calibrates at 0 or 85 C, then reads every k code at that temperature and again at the other end with the code held (drift_wp1_errorN_pct). The rows wp1_drift_stage1 to 3 run it at both ends for each corner's process and supply. Run build/so_s6 (`signoff sim signoff/orceq.toml trim_drift --corner tt,slow,fast`, schematic) gave the worst over k codes below.
+
+| Calibrated at | tt code, wp1 at the other end | slow | fast |
+|---|---|---|---|
+| 0 C, read at 85 C | 12, −2.39 / −2.22 / −2.45% | 4, −1.07 / −0.98 / −1.39% | 22, −2.33 / −2.08 / −2.12% |
+| 85 C, read at 0 C | 11, +2.00 / +2.18 / +2.23% | 4, +1.13 / +1.27 / +1.16% | 21, +1.47 / +1.81 / +2.08% |
+
+wp1 falls by about 2.4% from 0 to 85 C with the code held, because rppd and cap_cmim both rise with temperature while the switches' share is the same in the replica and the stages. With 10 mismatch samples spreading ±1.9% at tt, the worst case stays inside ±5%, so no series rhigh is placed in the RT units or the replica resistor. The drift runs were made without mismatch samples.
