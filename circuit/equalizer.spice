@@ -5,7 +5,7 @@
 
 * stages, 4, 90 and 120 MHz boost poles
 * Each unit capacitor is trimmed below 1/(2*pi*wp1*RT) by the share of switch and
-* wire parasitics measured at tt (0.6%, 2.6% and 3.3%), because those grow with
+* wire parasitics measured at tt (0.1%, 1.3% and 1.7%), because those grow with
 * wp1 while the replica, at 20 MHz, carries less of them. Stage 1's op-amp and
 * CMFB run at a quarter size, since its 4 MHz pole needs far less bandwidth.
 xs1 inp inn m1p m1n vcm k1_0 k1_1 k1_2 code_0 code_1 code_2 code_3 code_4 ib1 ib2 pd pdb vdd vss stage_q
