@@ -64,14 +64,14 @@ cl{number}n {on} vss {load}
 .nodeset v({op})={0.6 * supply:.3f} v({on})={0.6 * supply:.3f} v(xs{number}.sump)={0.6 * supply:.3f} v(xs{number}.sumn)={0.6 * supply:.3f} v(xs{number}.cmc)={0.5 * supply:.3f}
 """)
 
-    # Held nodes: outputs and the series-capacitor node of every unit branch
+    # Held nodes: output pair and the series-capacitor pair of every unit branch, as common modes
     held = []
     for number in (1, 2, 3):
         op, on = nets[number]
-        held += [(f"s{number}_{name}", f"v({net})") for name, net in (("outp", op), ("outn", on))]
-        held += [(f"s{number}_{side}{weight}", f"v(xs{number}.xnet.xk{side}.xb{weight}.top)")
-                 for side in "pn" for weight in (1, 2, 4)]
-    deviations = "\n".join(f"let dev_{name} = abs({expression} - op1.{expression}) * 1000\n"
+        held.append((f"s{number}_out", f"(v({op}) + v({on})) / 2"))
+        held += [(f"s{number}_top{weight}", f"(v(xs{number}.xnet.xkp.xb{weight}.top) + v(xs{number}.xnet.xkn.xb{weight}.top)) / 2")
+                 for weight in (1, 2, 4)]
+    deviations = "\n".join(f"let dev_{name} = abs({expression} - ({expression.replace('v(', 'op1.v(')})) * 1000\n"
                            f"if dev_{name} > held_dc_mv\n  let held_dc_mv = dev_{name}\nend" for name, expression in held)
     report = []
     for number in (1, 2, 3):
@@ -92,7 +92,9 @@ set num_threads=1
 * active state
 op
 let vcm_active_mv = v(vcm) * 1000
+let follower_offset_mv = (v(vcm) - v(xbias.vref)) * 1000
 echo "vcm_active_mv = $&vcm_active_mv"
+echo "follower_offset_mv = $&follower_offset_mv"
 {chr(10).join(report)}
 
 * power-down, codes held
@@ -114,13 +116,16 @@ def main():
     supply = bench.vdd()
     print("holdcm: active and power-down operating points", file=sys.stderr)
     found = bench.figures(bench.run(deck(supply), "holdcm"))
-    names = ["vcm_active_mv", "held_dc_mv", "pd_dc_ua"]
+    names = ["vcm_active_mv", "follower_offset_mv", "held_dc_mv", "pd_dc_ua"]
     names += [f"stage{number}_{kind}" for number in (1, 2, 3)
               for kind in ("cm_offset_mv", "idd_ma", "tail_vds_mv", "cmfb_tail_vds_mv")]
     for name in names:
         if name not in found:
             raise bench.BenchError(f"the deck printed no {name}")
         print(f"{name} = {found[name]:.4g}")
+    for number in (1, 2, 3):
+        for kind in ("tail_vds_mv", "cmfb_tail_vds_mv"):
+            print(f"tail_vds_mv = {found[f'stage{number}_{kind}']:.4g}")
     return 0
 
 

@@ -10,6 +10,7 @@ from orceq.settle import settle_time
 PD_RISE = 1.3e-6
 PD_FALL = 31.3e-6
 ACTIVE = (1.1e-6, 1.3e-6)
+ENTRY = 20e-9
 
 WAKE_WINDOW = 0.9e-6, 1.2e-6
 HELD = {
@@ -89,7 +90,7 @@ wrdata wake.dat v(outp) v(outn)
 
 # Equalizer alone for a second sleep, with the calibrated code tied
 SHORT = """
-vpd pd_source 0 pwl(0 0 {rise} 0 {rise_end} {vdd} {fall} {vdd} {fall_end} 0)
+vpd pd_source 0 pwl({pwl})
 rpd pd_source pd 1k
 xpdb pdb pd vdd vss sg13g2_inv_2
 xpdi pdi pdb vdd vss sg13g2_inv_2
@@ -148,7 +149,9 @@ def main():
         raise DataError(f"held.dat: expected {len(HELD) + 1} columns, found {len(columns)}")
     worst, worst_time = -1.0, PD_FALL
     for name, value in zip(HELD, columns[1:]):
-        deviation, when = held_deviation(columns[0], value, ACTIVE, (PD_RISE, PD_FALL))
+        entry, _ = held_deviation(columns[0], value, ACTIVE, (PD_RISE, PD_RISE + ENTRY))
+        deviation, when = held_deviation(columns[0], value, ACTIVE, (PD_RISE + ENTRY, PD_FALL))
+        print(f"held_entry_{name}_mv = {entry * 1e3:.3f}")
         print(f"held_{name}_mv = {deviation * 1e3:.3f}")
         print(f"held_cm_mv = {deviation * 1e3:.3f}")
         if deviation > worst:
@@ -162,22 +165,22 @@ def main():
     print(f"wake_full_ns = {wake * 1e9:.3f}")
     print(f"wake_ns = {wake * 1e9:.3f}")
 
-    # Wake again after the sleep whose held state is worst
-    if PD_FALL - worst_time < 0.5e-6:
-        print("power: worst held state at the end of the sleep, so the wake above covers it", file=sys.stderr)
-        return 0
-    print(f"power: second sleep of {sleep * 1e6:.2f} us, equalizer with code {code}", file=sys.stderr)
-    rise, fall = 1.0e-6, 1.0e-6 + max(sleep, 10e-9)
+    # Wake again after a 20 ns sleep and after the sleep whose held state is worst
+    print(f"power: sleeps of 20 ns and {sleep * 1e6:.2f} us, equalizer with code {code}", file=sys.stderr)
+    pulses = [(1.0e-6, 1.0e-6 + ENTRY), (2.5e-6, 2.5e-6 + max(sleep, ENTRY))]
+    levels = ["0 0"]
+    for rise, fall in pulses:
+        levels += [f"{rise:.6g} 0", f"{rise + 1e-9:.6g} {supply}", f"{fall:.6g} {supply}", f"{fall + 1e-9:.6g} 0"]
     ties = bench.tie_lines("tc", [f"code_{bit}" for bit in range(5)], code)
-    short = ("Orceq wake after the worst sleep\n" + bench.includes()
+    short = ("Orceq wake after short sleeps\n" + bench.includes()
              + circuits(("equalizer", "stage", "kbank")) + codes + SOURCES.replace("{vdd}", str(supply))
-             + SHORT.format(rise=rise, rise_end=rise + 1e-9, fall=fall, fall_end=fall + 1e-9, vdd=supply,
-                            ties=ties, end=fall + 1.2e-6))
+             + SHORT.format(pwl=" ".join(levels), vdd=supply, ties=ties, end=pulses[-1][1] + 1.3e-6))
     bench.run(short, "wake_short", minutes=30)
     time, value = differential(folder / "wake_short.dat")
-    wake = settle_time(time, value, fall, (fall + WAKE_WINDOW[0], fall + WAKE_WINDOW[1]))
-    print(f"wake_short_ns = {wake * 1e9:.3f}")
-    print(f"wake_ns = {wake * 1e9:.3f}")
+    for name, (rise, fall) in zip(("entry", "worst"), pulses):
+        wake = settle_time(time, value, fall, (fall + WAKE_WINDOW[0], fall + WAKE_WINDOW[1]))
+        print(f"wake_{name}_ns = {wake * 1e9:.3f}")
+        print(f"wake_ns = {wake * 1e9:.3f}")
     return 0
 
 
