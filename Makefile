@@ -5,7 +5,7 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv logic model layout layout-plot test signoff eye sim clean
+.PHONY: all venv logic model layout layout-plot test signoff eye sim crossings clean
 
 all: venv logic model layout
 
@@ -50,6 +50,24 @@ eye: all
 CORNER ?= tt
 sim: all
 	signoff sim signoff/orceq.toml $(BENCH) --corner $(CORNER)
+
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI,
+# without the mismatch samples.
+# Supply and temperature crossings reuse the locked corners; passives against process take
+# the corners of benches/crossings.toml, which CI never runs.
+CROSSING_BENCHES := stability trim startup holdcm follower
+CROSSINGS := signoff/orceq.toml:slow:temp=85 signoff/orceq.toml:fast:temp=0 signoff/orceq.toml:fast:vdd=1.08 \
+	benches/crossings.toml:tt_wcs: benches/crossings.toml:tt_bcs: benches/crossings.toml:ss_bcs: benches/crossings.toml:ff_wcs:
+crossings: all
+	@mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+	  config=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
+	  name=$$corner$${at:+_$$(echo $$at | tr '=' '_')}; \
+	  echo "crossing $$name"; \
+	  signoff sim $$config $(CROSSING_BENCHES) --corner $$corner $${at:+--at $$at} --samples 0 -j 2 --out build/crossings/$$name \
+	    > build/crossings/$$name.log 2>&1 || echo "crossing $$name: signoff sim exited non-zero"; \
+	  grep -v '^Not a sign-off' build/crossings/$$name.log; \
+	done
 
 clean:
 	rm -rf build
