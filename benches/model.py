@@ -112,6 +112,11 @@ def code_sources(supply):
     return "\n".join(lines)
 
 
+def gates(stage):
+    """Segment gate nets of one stage's shunt branches."""
+    return " ".join(f"s{stage}g{weight}_{bit}" for weight in (1, 2, 4) for bit in range(5))
+
+
 def blocks_deck(supply, stages, probed, half, cells):
     """Op-amp in each stage's load, shunt branches and stage passives, all at the corner."""
     stage_text, first, second = probed
@@ -136,7 +141,8 @@ xs{stage} i{stage}p i{stage}n o{stage}p o{stage}n vcm {k} {codes} ib{2 * stage -
 
 * stage {stage} shunt branch, driven against the follower since its current returns through vss
 vt{stage} t{stage} vground dc 0 ac 1
-xk{stage} t{stage} {k} {codes} vcm pd pdb vdd vss kbank rt={values['rt']} cn={values['cn']}
+xkg{stage} {k} {codes} {gates(stage)} vdd vss kgates
+xk{stage} t{stage} {k} {gates(stage)} vcm pd pdb vdd vss kbank rt={values['rt']} cn={values['cn']}
 
 * stage {stage} passives, one node driven in each copy
 """)

@@ -178,7 +178,8 @@ def main():
     bench.run(short, "wake_short", minutes=30)
     time, value = differential(folder / "wake_short.dat")
     for name, (rise, fall) in zip(("entry", "worst"), pulses):
-        wake = settle_time(time, value, fall, (fall + WAKE_WINDOW[0], fall + WAKE_WINDOW[1]))
+        span = time <= fall + WAKE_WINDOW[1]
+        wake = settle_time(time[span], value[span], fall, (fall + WAKE_WINDOW[0], fall + WAKE_WINDOW[1]))
         print(f"wake_{name}_ns = {wake * 1e9:.3f}")
         print(f"wake_ns = {wake * 1e9:.3f}")
     return 0

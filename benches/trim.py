@@ -100,7 +100,8 @@ cvcm vcm vss 30p
             for state, enable in STATES.items():
                 node = f"t{number}{state}{weight}"
                 lines.append(f"v{node} {node} vcm dc 0 ac 1")
-                lines.append(f"x{node} {node} {enable} {bits} vcm pd pdb vdd vss shunt_branch rt={rt} cn={cn} weight={weight}")
+                gates = bits if enable == "hi" else " ".join(["lo"] * 5)
+                lines.append(f"x{node} {node} {enable} {gates} vcm pd pdb vdd vss shunt_branch rt={rt} cn={cn} weight={weight}")
                 writes.append(f"let amps = -i(v{node})\nwrdata {node}.dat v({node}) amps")
         lines.append("")
     writes = "\n".join(writes)

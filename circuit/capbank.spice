@@ -1,6 +1,6 @@
 * Orceq trimmed unit capacitor
 
-.subckt capbank top en c0 c1 c2 c3 c4 vdd vss cn=1p wen=10u
+.subckt capbank top en g0 g1 g2 g3 g4 vss cn=1p wen=10u
 .param cfix={0.72*cn} step={cn*0.75/31}
 .param sfix={sqrt(cfix/1.5e-3)}
 .param s0={sqrt(step/1.5e-3)} s1={sqrt(2*step/1.5e-3)} s2={sqrt(4*step/1.5e-3)} s3={sqrt(8*step/1.5e-3)} s4={sqrt(16*step/1.5e-3)}
@@ -26,12 +26,5 @@ xm1 b1 g1 vss vss sg13_lv_nmos w={w1} l=0.13u as={w1*0.34u} ad={w1*0.34u} ps={2*
 xm2 b2 g2 vss vss sg13_lv_nmos w={w2} l=0.13u as={w2*0.34u} ad={w2*0.34u} ps={2*w2+0.68u} pd={2*w2+0.68u}
 xm3 b3 g3 vss vss sg13_lv_nmos w={w3} l=0.13u as={w3*0.34u} ad={w3*0.34u} ps={2*w3+0.68u} pd={2*w3+0.68u}
 xm4 b4 g4 vss vss sg13_lv_nmos w={w4} l=0.13u as={w4*0.34u} ad={w4*0.34u} ps={2*w4+0.68u} pd={2*w4+0.68u}
-
-* segment gates, code bit and branch enable
-xg0 g0 c0 en vdd vss sg13g2_and2_1
-xg1 g1 c1 en vdd vss sg13g2_and2_1
-xg2 g2 c2 en vdd vss sg13g2_and2_1
-xg3 g3 c3 en vdd vss sg13g2_and2_1
-xg4 g4 c4 en vdd vss sg13g2_and2_1
 
 .ends capbank

@@ -9,7 +9,14 @@
 * The unit is twice the 1 pF one, so the comparator's sampling gate is a small share of it.
 xmc a chgb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=26.8u pd=26.8u
 xr a vc vss rppd w={wr} l={lr}
-xb vc en c0 c1 c2 c3 c4 vdd vss capbank cn={cn} wen={wen}    $ switches at the stages' 2% share of R
+xb vc en g0 g1 g2 g3 g4 vss capbank cn={cn} wen={wen}    $ switches at the stages' 2% share of R
+
+* segment gates, code bit and enable
+xg0 g0 c0 en vdd vss sg13g2_and2_1
+xg1 g1 c1 en vdd vss sg13g2_and2_1
+xg2 g2 c2 en vdd vss sg13g2_and2_1
+xg3 g3 c3 en vdd vss sg13g2_and2_1
+xg4 g4 c4 en vdd vss sg13g2_and2_1
 
 * reset
 xmr vc rst vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u

@@ -18,8 +18,9 @@ xran sumn tn vss rppd w={wr} l={lra}
 xrbn tn outn vss rppd w={wr} l={lrb}
 
 * boost branches
-xkp tp k0 k1 k2 c0 c1 c2 c3 c4 vcm pd pdb vdd vss kbank rt={rt} cn={cn}
-xkn tn k0 k1 k2 c0 c1 c2 c3 c4 vcm pd pdb vdd vss kbank rt={rt} cn={cn}
+xkg k0 k1 k2 c0 c1 c2 c3 c4 g1_0 g1_1 g1_2 g1_3 g1_4 g2_0 g2_1 g2_2 g2_3 g2_4 g4_0 g4_1 g4_2 g4_3 g4_4 vdd vss kgates
+xkp tp k0 k1 k2 g1_0 g1_1 g1_2 g1_3 g1_4 g2_0 g2_1 g2_2 g2_3 g2_4 g4_0 g4_1 g4_2 g4_3 g4_4 vcm pd pdb vdd vss kbank rt={rt} cn={cn}
+xkn tn k0 k1 k2 g1_0 g1_1 g1_2 g1_3 g1_4 g2_0 g2_1 g2_2 g2_3 g2_4 g4_0 g4_1 g4_2 g4_3 g4_4 vcm pd pdb vdd vss kbank rt={rt} cn={cn}
 
 * lead capacitors, Cf*(Ra+Rb) = Cin*R_I at code 0
 xcfp outp sump cap_cmim w={scf} l={scf}
