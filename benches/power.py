@@ -54,7 +54,7 @@ xdut inp inn outp outn vcm clk rst_n pd k1_0 k1_1 k1_2 k2_0 k2_1 k2_2 k3_0 k3_1 
 .control
 set num_threads=1
 save vdd outp outn vcm cal_done code_0 code_1 code_2 code_3 code_4 i(vsup) {saves}
-tran 1n 32.6u 0 10n
+tran 1n 32.6u 0 50n
 
 * active power after calibration
 let supply_power = -v(vdd) * i(vsup)
@@ -178,7 +178,7 @@ def main():
     bench.run(short, "wake_short", minutes=30)
     time, value = differential(folder / "wake_short.dat")
     for name, (rise, fall) in zip(("entry", "worst"), pulses):
-        span = time <= fall + WAKE_WINDOW[1]
+        span = time <= fall + WAKE_WINDOW[1] + 0.1e-6
         wake = settle_time(time[span], value[span], fall, (fall + WAKE_WINDOW[0], fall + WAKE_WINDOW[1]))
         print(f"wake_{name}_ns = {wake * 1e9:.3f}")
         print(f"wake_ns = {wake * 1e9:.3f}")
