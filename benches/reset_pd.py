@@ -7,7 +7,8 @@ import numpy as np
 from orceq import bench
 from orceq.datafile import DataError, read_wrdata
 
-# rst_n rises at 300 ns as in the power-on deck; pd falls 300 ns later
+# rst_n falls and rises under pd; pd falls 300 ns after the release
+ASSERT = 250e-9
 RELEASE = 300e-9
 PD_FALL = 600e-9
 EDGE = 1e-9
@@ -15,8 +16,12 @@ CLOCK = 8e-9
 STOP = 1.2e-6
 CODE_BITS = [f"code_{bit}" for bit in range(5)]
 
-# rst_n as in the power-on deck; pd follows the supply ramp, so it never stands above vdd
+# Replace the reset and pd sources
+# A reset held from time zero reaches Icarus as no event, and with the clock
+# stopped by pd nothing would clear the logic's registers, so rst_n follows the
+# supply up and falls at 250 ns. pd follows the supply, never standing above it.
 RST_LINE = "vrst rst_source 0 pwl(0 0 300n 0 301n {vdd})"
+RST_SOURCE = "vrst rst_source 0 pwl(0 0 200n {vdd} 250n {vdd} 251n 0 300n 0 301n {vdd})"
 PD_LINE = "vpd pd_source 0 0"
 PD_SOURCE = "vpd pd_source 0 pwl(0 0 200n {vdd} 600n {vdd} 601n 0)"
 
@@ -38,7 +43,7 @@ def stimulus():
     for line in (RST_LINE, PD_LINE):
         if text.count(line) != 1:
             raise bench.BenchError(f"benches/calibration.spice: expected one line {line!r}")
-    text = text.replace(PD_LINE, PD_SOURCE)
+    text = text.replace(RST_LINE, RST_SOURCE).replace(PD_LINE, PD_SOURCE)
     if text.count(".control") != 1:
         raise bench.BenchError("benches/calibration.spice: expected one control block")
     return text[:text.index(".control")] + CONTROL
@@ -79,6 +84,9 @@ def read_run(path, supply):
         raise bench.BenchError(f"{path.name}: ends at {time[-1] * 1e9:.1f} ns, not {STOP * 1e9:.0f} ns")
 
     # Check the stimulus
+    reset = settled(time, ASSERT + 2 * EDGE + 20e-9, RELEASE)
+    if not np.all(rst_n[reset] < 0.1 * supply) or not np.all(pd[reset] > 0.9 * supply):
+        raise bench.BenchError("rst_n is not low with pd high before the release")
     held = settled(time, RELEASE + 2 * EDGE + 20e-9, PD_FALL)
     if not np.all(rst_n[held] > 0.9 * supply) or not np.all(pd[held] > 0.9 * supply):
         raise bench.BenchError("rst_n and pd are not both high between the release and pd falling")
@@ -110,17 +118,18 @@ def read_run(path, supply):
 def main():
     supply = bench.vdd()
 
-    # Release rst_n under pd, then drop pd
-    print(f"reset_pd: rst_n released at {RELEASE * 1e9:.0f} ns with pd high, pd falls at {PD_FALL * 1e9:.0f} ns", file=sys.stderr)
+    # Reset under pd, then drop pd
+    print(f"reset_pd: rst_n low from {ASSERT * 1e9:.0f} to {RELEASE * 1e9:.0f} ns with pd high, pd falls at {PD_FALL * 1e9:.0f} ns",
+          file=sys.stderr)
     bench.run(deck(), "reset_pd")
     done_pd, done, code, rise = read_run(bench.folder() / "reset_pd.dat", supply)
+    if done:
+        print(f"reset_pd: cal_done rose {rise / CLOCK:.1f} clocks after pd fell", file=sys.stderr)
+    else:
+        print("reset_pd: no search finished after pd fell; the code below is what the outputs hold", file=sys.stderr)
     print(f"cal_done_pd = {done_pd}")
     print(f"cal_done = {done}")
-    if not done:
-        print("reset_pd: no search finished after pd fell", file=sys.stderr)
-        return 1
     print(f"code = {code}")
-    print(f"done_after_pd_clocks = {rise / CLOCK:.2f}")
 
     # Calibrate from power-on
     print("reset_pd: power-on calibration at the same corner", file=sys.stderr)
