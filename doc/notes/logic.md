@@ -16,6 +16,10 @@ The NAND2 clock gate at the pin gives the logic one more rising edge when pd ris
 
 A release of rst_n or pd within the input and clock tree delays of an edge is seen on that edge or the next one. Only the least significant bit of the wait counter changes on the first edge after a release, so the wait moves by one clock and never loses more than that. The gate-level bench moves its releases clear of the edges, because the RTL bench already sweeps release offsets across the whole period.
 
+## Reset released under power-down on transistors
+
+The reset_pd bench (`signoff sim signoff/orceq.toml reset_pd --corner tt`, then slow and fast, on the schematic) runs the power-on calibration deck with rst_n low from 250 to 300 ns while pd is high, pd falling at 600 ns and the clock running throughout. cal_done stayed low while pd was high and rose 59.5 to 59.6 clocks after pd fell, with codes 12 (tt), 4 (slow) and 21 (fast), equal to a power-on calibration at each corner. A first cut held rst_n low from time zero and no search ran: that reset reaches Icarus through d_cosim as no event, the power-on deck clears the registers only through clock edges during reset, and pd stops those edges. The kit's flip-flops clear on the level, so this is a trap of the model, not of the gates; rst_n in the bench now falls after the supply settles. No extracted run, mismatch sample or other pd timing was run.
+
 ## Tool traps
 
 - Icarus rejects `ifnone` on edge-sensitive paths in the kit's cell models, and cannot read COND entries in an SDF file. The bench removes both in build copies, so each arc keeps its unconditional delay from OpenSTA.
