@@ -10,22 +10,9 @@ ADC = "0.5p"
 WIRE = "15f"
 
 
-def stage_cells():
-    """The stage cell that each equalizer stage instantiates, in stage order."""
-    text = bench.circuit("equalizer").replace("\n+", " ")
-    cells = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() in ("xs1", "xs2", "xs3"):
-            cells[words[0].lower()] = [word for word in words if "=" not in word][-1]
-    if sorted(cells) != ["xs1", "xs2", "xs3"] or not set(cells.values()) <= {"stage", "stage_q"}:
-        raise bench.BenchError(f"the equalizer's stage lines name {cells}")
-    return [cells[f"xs{stage}"] for stage in (1, 2, 3)]
-
-
 def deck(supply):
     stages = bench.stage_parameters()
-    cells = stage_cells()
+    cells = bench.stage_cells()
     codes = " ".join(f"c{bit}" for bit in range(5))
     lines = ["Orceq held common mode at DC", ".option num_threads=1", bench.includes()]
     lines += [bench.circuit("kbank"), bench.circuit("stage")]

@@ -43,19 +43,6 @@ def probed_stage(text):
     return text, first, second
 
 
-def stage_cells():
-    """The stage cell that each equalizer stage instantiates, in stage order."""
-    text = bench.circuit("equalizer").replace("\n+", " ")
-    cells = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() in ("xs1", "xs2", "xs3"):
-            cells[words[0].lower()] = [word for word in words if "=" not in word][-1]
-    if sorted(cells) != ["xs1", "xs2", "xs3"] or not set(cells.values()) <= {"stage", "stage_q"}:
-        raise bench.BenchError(f"the equalizer's stage lines name {cells}")
-    return [cells[f"xs{stage}"] for stage in (1, 2, 3)]
-
-
 def network_lines(lines):
     """The lines of the one subcircuit that holds the input resistors on inp."""
     blocks, block = [], None
@@ -333,7 +320,7 @@ def main():
     # read the blocks at this corner
     nominal = stage_parameters()
     stage_text = bench.circuit("stage")
-    deck = blocks_deck(supply, nominal, probed_stage(stage_text), stage_half(stage_text), stage_cells())
+    deck = blocks_deck(supply, nominal, probed_stage(stage_text), stage_half(stage_text), bench.stage_cells())
     found = bench.figures(bench.run(deck, "blocks"))
     names, columns = read_wrdata(bench.folder() / "branches.dat")
     branches = (columns[0], dict(zip(names[1:], columns[1:])))

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and again after the first netlists landed. Each row below is a case that they worked through and showed failing, with its fix and the test or run that covers it. "Pending" means that the run is not built yet and stands in signoff/pending. Figures in the failing cases come from the reviewers' reading and hand analysis of the plan; figures in the fixes come from runs on the schematic (transistor netlists with estimated wire loads, no layout).
+The plan was reviewed before design work by reviewers who had no part in it, and again after the first netlists landed. Each row below is a case that they worked through and showed failing, with its fix and the test or run that covers it. "Pending" means that the run is not built yet and stands in signoff/pending. Figures in the failing cases come from the reviewers' reading and hand analysis of the plan, or from their own runs on copies of the netlists. Figures in the fixes of R1 to R27 come from runs on the schematic (transistor netlists with estimated wire loads, no layout); from R28 on they come from `signoff run signoff/orceq.toml --only spec` at commit 99feea4, with the drawn op-amp and CMFB simulated from their extraction, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +36,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A model without Cf misses the three-stage gain at 62.5 MHz by 1.5 to 3.8 dB.
      - blocks model agreement
      - The model carries Cf.
-     - model bench (pending)
+     - model bench (model_agreement row at every corner)
    * - R6
      - .ac solves its own operating point and restarts the logic, so .ac after calibration runs at the logic's time-zero code.
      - blocks wp1 and flatness
      - Run the calibration transient, read the code, then run .ac with the code tied through kit cells.
-     - trim and response benches print both codes
+     - the trim bench stops if its .ac deck reads back another code than the calibration gave, and the response bench prints both (code_calibrated, code_used)
    * - R7
      - The search truncates, and the budget summed past ±5%.
      - degrades wp1
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - At 0.5 Vppd and 10 MHz the output swings beyond the slow linear range.
      - stretch row only
      - Output linear range budgeted at ±0.3 V at typical.
-     - linearity bench (pending)
+     - linearity bench (stretch row hd3 at every corner)
    * - R13
      - A divider of vdd holding the sleeping nodes misses the active common mode by 0.15 V at 1.32 V, and drifts over microseconds that a short simulated sleep hides.
      - degrades wake-up
@@ -120,5 +120,50 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R23 to R27
      - The op-amp budget as first written was unreachable (DC gain 50 dB), its bandwidth undefined, and stage 3 over its current.
      - blocks the op-amp budget
-     - DC gain at least 30 dB with the stage load, bandwidth read as |A|·f at 200 MHz, a nulling resistor in rppd, per-stage sizes.
+     - DC gain at least 30 dB with the stage load, bandwidth read as \|A\|·f at 200 MHz, a nulling resistor in rppd, per-stage sizes.
      - op-amp bench and stability bench at every corner
+   * - R28
+     - A disabled k branch is not off: its floating bottom plate keeps about 12% of the unit capacitor per weight in series with its RT on the T node (stage 3 at tt, 0.485 pF with every branch off), a second pole near 9·wp1 that no row saw.
+     - degrades the response at low k codes and the model
+     - Every capacitor of the bank has its own switch, a segment's gate is its code bit ANDed with the branch enable (the gates shared by both halves of a stage), and the switches take 2% of RT. p fell from 11.7% to 4.3% in stage 3 at tt, and Cd at k code 1 from 0.40 to 0.14 pF. wp1 is read from the enabled branches alone at every k code 1 to 7, never from a one-RC fit of the whole admittance.
+     - trim bench at every k code with Cd and its pole printed; pytest cases of the fitting code (a two-branch admittance, garbled inputs); wp1 rows met, worst −1.2 to +1.3%
+   * - R29, R36
+     - The size parameter scaled each finger's width, so the stage-1 mirrors no longer matched their diode (the held-CM miss at slow), and an extracted cell takes no parameter.
+     - blocks held_cm and the drawn cells
+     - Four cells without parameters: opamp and cmfb (size 1, finger counts in unit fingers of the bias diode) and opamp_q and cmfb_q (hand-sized at a quarter, every mirror on its own diode's finger). Stage cells stage and stage_q. Op-amp and CMFB drawn as two cells.
+     - holdcm bench prints each stage's output CM offset at every corner (−4.9 to +10.1 mV); every bench runs with the layout keys set
+   * - R30
+     - The CMFB tail in triode at slow, its pair at gm/ID 11 on a vcm made for the input pair, and a systematic output CM offset.
+     - degrades held_cm and the CM loop
+     - CMFB pair at the input pair's current density (24 µm by 0.19 µm in the full cell, 4.6 µm² a device), half-tail balanced against the loads' demand at 10.5 bias units, cross-coupled pair at the output devices' length so its current tracks theirs.
+     - op-amp bench row tail_saturation (Vds − Vdsat ≥ 0, 22 mV worst at slow); holdcm rows working_tails and stage currents
+   * - R31
+     - The held common mode was read at one instant of one sleep without mismatch; at fast it wanders through the sleep, and the CMFB and follower pairs were small.
+     - a short sleep or a 2σ part fails held_cm
+     - The held_cm row reads the largest deviation from 20 ns after pd rises to the end of a 30 µs sleep, and the wake-up is run again after a 20 ns sleep and after the sleep whose held state is worst. CMFB pair 4.6 µm², follower pair 4 µm². 12 µm x1 pull-ups shut the output devices before their head charge reaches the outputs (the 27 mV plateau at tt fell to 3 mV). A DC bench with the codes tied gives the settled end with 10 mismatch samples. Not met: 26.0 and 74.8 mV at slow and fast through the sleep, and 23.1 mV in one mismatch sample at tt; a low-impedance vcm drive in sleep is the next step.
+     - power bench (held_cm, wake_up); holdcm bench (held_dc with samples = 10, held_dc_nominal); both misses in signoff/pending
+   * - R32
+     - The logic bench models the clock gate as a bare NAND.
+     - logic rows pass on a gate the macro does not have
+     - Not built yet.
+     - signoff/pending (logic_clock_gate)
+   * - R33
+     - The model agreement is read only where the model was fitted, and the model takes no code.
+     - model_agreement passes by construction
+     - Not built yet.
+     - signoff/pending (model_every_code)
+   * - R34
+     - Parts not built or not listed: the model's long eye and code sweep, a follower loop bench, reset under pd on transistors, rows for the op-amp and comparator benches.
+     - parts of the plan not built
+     - Follower loop bench (49.6° worst), reset_pd bench (code equal to a power-on calibration at every corner), op-amp rows (\|A\|·f ≥ 2.0 GHz, DC gain ≥ 30 dB, Cin ≤ 50 fF) and comparator offset row (≤ 2.0 mV). The model's long eye and code sweep are not built yet.
+     - follower, reset_pd, opamp_ol and comparator benches; signoff/pending (model_long_eye, model_code_sweep, opamp_input_capacitance at 59.0 fF on the extraction)
+   * - R35
+     - The closed-loop pole budget wt/(1+k) ≥ 2·wp1 was printed but never judged, and stage 3 met it by 0.8% at ss, 85 C.
+     - the specification's stability condition unguarded
+     - Project row closed_loop_pole: (wt/NG)/(2·wp1) ≥ 1 at every stage and code, with NG read from the loaded network (the plan's formula printed beside it). The Miller capacitor was recut to 45 fF for 2.13 GHz at slow, and Cf of stages 2 and 3 raised to 62 fF for the extracted input capacitance.
+     - stability bench; 1.06 worst at slow
+   * - R37
+     - The drawn block's row named one stage, and the stability bench retyped the networks with stale values.
+     - stale values in a row
+     - The stability, op-amp, holdcm and loop benches read every network from the equalizer netlist. The loop bench closes stages 2 and 3 around the extraction at every k code and capacitor codes 0, 16 and 31.
+     - loop bench (orceq_opamp configuration, 58.7° worst at slow); stability bench

@@ -115,6 +115,19 @@ def stage_parameters():
     return stages
 
 
+def stage_cells():
+    """The stage cell that each equalizer stage instantiates, in stage order."""
+    text = (ROOT / "circuit" / "equalizer.spice").read_text().replace("\n+", " ")
+    cells = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("xs1", "xs2", "xs3"):
+            cells[words[0].lower()] = [word for word in words if "=" not in word][-1]
+    if sorted(cells) != ["xs1", "xs2", "xs3"] or not set(cells.values()) <= {"stage", "stage_q"}:
+        raise BenchError(f"circuit/equalizer.spice: the stage lines name {cells}")
+    return [cells[f"xs{stage}"] for stage in (1, 2, 3)]
+
+
 def calibrate():
     """Run the power-on calibration of the reference and calibrator, and return the code it settles on."""
     deck = "Orceq power-on calibration\n.option num_threads=1\n" + includes() + f".param vdd={vdd()}\n"

@@ -25,6 +25,19 @@ def test_stage_parameters_from_the_equalizer():
     assert all("cn" in stage and "cf" in stage for stage in stages)
 
 
+def test_stage_cells_from_the_equalizer():
+    assert bench.stage_cells() == ["stage_q", "stage", "stage"]
+
+
+def test_stage_cells_refuse_an_unknown_cell(tmp_path, monkeypatch):
+    (tmp_path / "circuit").mkdir()
+    text = (bench.ROOT / "circuit" / "equalizer.spice").read_text().replace("vdd vss stage_q", "vdd vss stage_x")
+    (tmp_path / "circuit" / "equalizer.spice").write_text(text)
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(bench.BenchError):
+        bench.stage_cells()
+
+
 def test_run_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(bench.BenchError):

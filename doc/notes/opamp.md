@@ -1,10 +1,10 @@
 # Op-amp and CMFB design notes
 
-Figures in this note come from the named `signoff sim` benches and plain ngspice operating points, all on the schematic (transistor netlists with estimated wire loads, no layout).
+Figures in the sections up to Power-down come from the named `signoff sim` benches and plain ngspice operating points of the first cut, all on the schematic (transistor netlists with estimated wire loads, no layout). The section on the cells without a size parameter gives the present figures and names its runs.
 
 The op-amp is a two-stage Miller amplifier with an NMOS input pair, PMOS loads driven by the CMFB (cmc), PMOS common-source outputs and NMOS output sinks. The CMFB senses the outputs through 40 kOhm rhigh resistors and drives the first-stage loads through a diode mirror.
 
-Both subcircuits take a size parameter (1 is the stage-3 size). It scales every current-carrying width, the Miller capacitor in proportion and the nulling and gate resistors inversely; the bias diodes, clamps and the head-to-foot link stay fixed. Stage 1 uses 0.27 and stages 2 and 3 use 1 (see the failures below).
+The first cut gave both subcircuits a size parameter (1 for stages 2 and 3, 0.27 for stage 1). They are now four cells without parameters, described in the last section.
 
 In power-down a PMOS head switch sits between vdd and the output PMOS sources, and an NMOS foot switch between vss and the sources of the output sinks, the tail, the bleeders and the bias diode. A small transmission gate joins head and foot in power-down. The CMFB has its own foot switch under its tail and diode.
 
@@ -65,11 +65,36 @@ Plain operating points with pd high and low, reference and vcm generator with th
 
 Every held node sits within 1 µV of vcm. At fast the held vcm is 41 mV below the active one even with the reference block alone: in power-down the vcm follower's off sink (20 µm at L = 0.5 µm) leaks 0.27 µA out of vcm into the generator.
 
-## Open points
+## Open points of the first cut
 
 - The current is 4.69 mA at fast, because the constant-gm reference gives more current there. The budget is set at typical only.
 - The linear output swing has no bench yet. A DC sweep of a full stage 3 at k code 0 into 0.5 pF per side, run once outside signoff, showed the incremental gain falling from 0.983 at zero to 0.978 at ±0.3 V per side at tt, and from 0.986 to 0.976 at slow. The output PMOS Vsd at the swing peak is not printed yet.
 - Stage 2 still uses the stage-3 size (see the failures above).
 - At k code 0 the k bank still loads the T node with about 0.3 pF through RT, because each floating bottom plate carries the branch switch's drain junction and the enabled segment switches' gate capacitance. The feedback factor of stage 3 falls from 0.5 to about 0.26 at 300 MHz, which lowers the loop crossover and the closed-loop bandwidth at code 0.
 
-**Held common mode 21.8 mV from the active one at slow (not fixed).** The power bench (schematic, 30 µs sleep) reads the held common mode 12.1, 21.8 and 19.1 mV from the active one at tt, slow and fast, against the project's 20 mV. In power-down every node sits at the generator's voltage, but while active the quarter-size stage-1 op-amp holds its output common mode 17 mV below vcm at slow, because its scaled CMFB leaves more systematic offset, and the vcm follower adds 4.6 mV. Moving the follower's mirror onto its head switch took the figure from 23.0 to 21.8 mV. The remaining step is a stage-1 CMFB kept at full gain while the op-amp is scaled, or a larger stage-1 size; the row stays in signoff/pending until then.
+**Held common mode 21.8 mV from the active one at slow (first cut).** The power bench (schematic, 30 µs sleep) reads the held common mode 12.1, 21.8 and 19.1 mV from the active one at tt, slow and fast, against the project's 20 mV. In power-down every node sits at the generator's voltage, but while active the quarter-size stage-1 op-amp holds its output common mode 17 mV below vcm at slow, because its scaled CMFB leaves more systematic offset, and the vcm follower adds 4.6 mV. Moving the follower's mirror onto its head switch took the figure from 23.0 to 21.8 mV. The remaining step is a stage-1 CMFB kept at full gain while the op-amp is scaled, or a larger stage-1 size; the row stays in signoff/pending until then.
+
+## Cells without a size parameter
+
+The size parameter multiplied each finger's width with a fixed finger count, so at 0.27 the stage-1 mirrors no longer had the ratio of their total widths, and a drawn cell's extraction takes no parameter. The op-amp and CMFB are now four cells: opamp and cmfb at full size for stages 2 and 3, and opamp_q and cmfb_q at a quarter for stage 1. In the full cells every device that mirrors a bias diode is built from that diode's unit finger (4 µm at 0.5 µm in the op-amp, 2 µm in the CMFB). The quarter cells are sized by hand on a 2 µm finger. The CMFB pair runs at the input pair's current density (24 µm by 0.19 µm, 4.6 µm² a device), so vcm leaves both tails the same room.
+
+The cell split moved three figures, each mended as follows.
+
+**Output common-mode offset across the corners.** With the CMFB half-tail at 5 bias units against a load demand of about 5.2, the output common mode sat 15 mV below vcm at slow and 17 mV above it at fast, because the cross-coupled pair (at 0.2 µm) did not track the output devices (at 0.13 µm) that set its current. The pair is now at the output devices' length, and the CMFB tail at 10.5 units (21 fingers of 2 µm on a diode of two). The holdcm bench gives −4.9 to +10.1 mV over the three corners.
+
+**|A|·f at 200 MHz of 1.67 GHz at slow.** The tail's unit fingers now match the diode's, which lowered the tail current that the wider fingers of the first cut had carried. The Miller capacitor was recut from 85 to 45 fF, which gives 2.13 GHz at slow and raised the own margin, since the nulling zero moves with it.
+
+**Differential margin of 49.4° at k code 0 in stage 3.** Two changes met here. The k bank's disabled load fell (R28), which had acted as a lag on the T node, and the extraction adds 8 to 14 fF of input capacitance a side. Cf of stages 2 and 3 was raised from 50 to 62 fF to match the new input capacitance at code 0, which gives 57.0° worst.
+
+**Held common mode kicked at power-down.** When pd rose, the head node (about 0.5 pF at vdd) emptied through the output PMOS devices into the held outputs before the 1 µm pull-ups had shut them, and the held network then sat 27 mV above its active level at tt for microseconds. Pull-ups of 12 µm (3 µm in the quarter cell) shut the outputs first, and the plateau fell to 3 mV at tt. A pull-down on the output sinks' gate changed nothing. At fast the held nodes still fall 40 to 50 mV within 50 ns and return only through the Vgs replica (about 170 kOhm). In the first sleep after power-on the floating bottom plates of the off capacitors, charged by the supply ramp, also discharge through their switches' leakage over tens of microseconds at 85 C. This is open (signoff/pending, held_cm).
+
+| Figure (extracted op-amp and CMFB) | tt | slow | fast |
+|---|---|---|---|
+| \|A\|·f at 200 MHz, stages 2 and 3 | 2.71 GHz | 2.13 GHz | 3.69 GHz |
+| DC gain, lowest stage | 36.8 dB | 38.2 dB | 36.3 dB |
+| input capacitance, largest stage | 55.5 fF | 53.2 fF | 59.0 fF |
+| tail Vds − Vdsat, lowest | 61 mV | 22 mV | 99 mV |
+| output CM offset, stage 1 / 2 / 3 | +2.8 / +2.7 / +2.7 mV | −4.3 / −4.8 / −4.9 mV | +10.1 / +9.6 / +9.6 mV |
+| stage supply current, stage 1 / 2 / 3 | 0.68 / 2.74 / 2.74 mA | 0.49 / 1.98 / 1.98 mA | 1.06 / 4.26 / 4.26 mA |
+
+These come from `signoff run signoff/orceq.toml --only spec` at commit 99feea4 (opamp_ol and holdcm benches).
