@@ -166,4 +166,4 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The drawn block's row named one stage, and the stability bench retyped the networks with stale values.
      - stale values in a row
      - The stability, op-amp, holdcm and loop benches read every network from the equalizer netlist. The loop bench closes stages 2 and 3 around the extraction at every k code and capacitor codes 0, 16 and 31.
-     - loop bench (orceq_opamp configuration, 58.7° worst at slow); stability bench
+     - loop bench (orceq_opamp configuration, 57.0° worst at tt, run at commit 043552a); stability bench
