@@ -140,7 +140,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R31
      - The held common mode was read at one instant of one sleep without mismatch; at fast it wanders through the sleep, and the CMFB and follower pairs were small.
      - a short sleep or a 2σ part fails held_cm
-     - The held_cm row reads the largest deviation from 20 ns after pd rises to the end of a 30 µs sleep, and the wake-up is run again after a 20 ns sleep and after the sleep whose held state is worst. CMFB pair 4.6 µm², follower pair 4 µm². 12 µm x1 pull-ups shut the output devices before their head charge reaches the outputs (the 27 mV plateau at tt fell to 3 mV). A DC bench with the codes tied gives the settled end with 10 mismatch samples. Not met: 26.0 and 74.8 mV at slow and fast through the sleep, and 23.1 mV in one mismatch sample at tt; a low-impedance vcm drive in sleep is the next step.
+     - The held_cm row reads the largest deviation from 20 ns after pd rises to the end of a 30 µs sleep, and the wake-up is run again after a 20 ns sleep and after the sleep whose held state is worst. CMFB pair 4.6 µm², follower pair 4 µm². 12 µm x1 pull-ups shut the output devices before their head charge reaches the outputs (power bench at tt: 24 to 31 mV in the first 2 µs before, 11.3 mV at most after, at commit 7dc9576). A DC bench with the codes tied gives the settled end with 10 mismatch samples. Not met: 26.0 and 74.8 mV at slow and fast through the sleep, and 23.1 mV in one mismatch sample at tt; a low-impedance vcm drive in sleep is the next step.
      - power bench (held_cm, wake_up); holdcm bench (held_dc with samples = 10, held_dc_nominal); both misses in signoff/pending
    * - R32
      - The logic bench models the clock gate as a bare NAND.

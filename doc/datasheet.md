@@ -45,7 +45,7 @@ While pd is high the op-amps, the reference core and the vcm follower are off, a
 
 The held common mode is allowed 20 mV from the active one, a limit derived from the wake-up row. A common-mode error on the series-capacitor nodes decays with RT·C after pd falls, which is 40 ns in stage 1. Mismatch converts a few percent of it into a differential error, and 10% of 20 mV is 2 mV, which stays inside the 1% band (2.5 mV) that the wake-up row uses for a 0.25 V input. A larger error would add its own decay to the wake-up time.
 
-Settled, the held nodes sit within 1.0, 9.9 and 10.5 mV of the active common mode at tt, slow and fast (holdcm bench, DC operating points). Through a sleep they do not yet meet the limit at slow and fast: the held common mode falls by 40 to 50 mV within 50 ns of pd rising at fast and returns only through the Vgs replica, whose output resistance is about 170 kOhm, over tens of microseconds. Wake-up still meets its row after a 20 ns sleep, after the sleep whose held state is worst, and after 30 µs. Both held rows stand in signoff/pending.
+Settled, the held nodes sit within 1.0, 9.9 and 10.5 mV of the active common mode at tt, slow and fast (holdcm bench, DC operating points, in the signoff run at commit 99feea4, extracted). Through a sleep they do not yet meet the limit at slow and fast: in the power bench at commit 7dc9576 (extracted), the held common mode falls by 46 to 49 mV within 50 ns of pd rising at fast and returns only through the Vgs replica, whose output resistance is about 170 kOhm, over tens of microseconds. Wake-up still meets its row after a 20 ns sleep, after the sleep whose held state is worst, and after 30 µs. Both held rows stand in signoff/pending.
 
 ## Characteristics
 

@@ -55,3 +55,7 @@ The trim_drift bench runs the trim bench with `--drift`. It calibrates at 0 or 8
 | 85 C, read at 0 C | 11, +2.00 / +2.18 / +2.23% | 4, +1.13 / +1.27 / +1.16% | 21, +1.47 / +1.81 / +2.08% |
 
 wp1 falls by about 2.4% from 0 to 85 C with the code held, because rppd and cap_cmim both rise with temperature while the switches' share is the same in the replica and the stages. With 10 mismatch samples spreading ±1.9% at tt, the worst case stays inside ±5%, so no series rhigh is placed in the RT units or the replica resistor. The drift runs were made without mismatch samples.
+
+## Simulation time of the segment gates
+
+With one AND cell per segment in every bank (90 in the equalizer), a 9.5 µs transient of the equalizer alone took 24.8 s against 9.9 s without the cells (schematic, `signoff sim --schematic` of a probe bench, not committed), and the power bench, slowed also by the extraction of the drawn op-amp that landed at the same time, went from about 4 to 17 minutes a corner. The gates depend only on the code bit and the branch enable, which both halves of a stage share, so each stage now has one set of 15 gates (kgates in circuit/kbank.spice) that drives both halves. The switches and the figures of the trim bench are unchanged.

@@ -86,7 +86,7 @@ The cell split moved three figures, each mended as follows.
 
 **Differential margin of 49.4° at k code 0 in stage 3.** Two changes met here. The k bank's disabled load fell (R28), which had acted as a lag on the T node, and the extraction adds 8 to 14 fF of input capacitance a side. Cf of stages 2 and 3 was raised from 50 to 62 fF to match the new input capacitance at code 0, which gives 57.0° worst.
 
-**Held common mode kicked at power-down.** When pd rose, the head node (about 0.5 pF at vdd) emptied through the output PMOS devices into the held outputs before the 1 µm pull-ups had shut them, and the held network then sat 27 mV above its active level at tt for microseconds. Pull-ups of 12 µm (3 µm in the quarter cell) shut the outputs first, and the plateau fell to 3 mV at tt. A pull-down on the output sinks' gate changed nothing. At fast the held nodes still fall 40 to 50 mV within 50 ns and return only through the Vgs replica (about 170 kOhm). In the first sleep after power-on the floating bottom plates of the off capacitors, charged by the supply ramp, also discharge through their switches' leakage over tens of microseconds at 85 C. This is open (signoff/pending, held_cm).
+**Held common mode kicked at power-down.** When pd rose, the head node (about 0.5 pF at vdd) emptied through the output PMOS devices into the held outputs before the 1 µm pull-ups had shut them. The power bench at tt read the held nodes 24 to 31 mV from their active level between 10 ns and 2 µs into the sleep (`signoff sim` at commit 28cfe14, extracted view not yet in use). Pull-ups of 12 µm (3 µm in the quarter cell) shut the outputs first, and the same bench reads 6 to 8 mV at 50 ns and 11.3 mV at most over the sleep (`signoff sim` at commit 7dc9576, extracted op-amp and CMFB). A pull-down on the output sinks' gate changed nothing in a probe transient of the equalizer alone (not committed). At fast the power bench at 7dc9576 reads the held nodes 46 to 49 mV low 50 ns after pd rises, 71 to 73 mV low at 8.7 µs and 29 to 32 mV low at the end of the sleep. The Vgs replica, about 170 kOhm, is the only path back. Probe transients of the equalizer alone (not committed) put part of it on the first sleep after power-on: the floating bottom plates of the off capacitors, charged by the supply ramp, discharge through their switches' leakage over tens of microseconds at 85 C, and after 100 µs of active time the same sleep read 24 mV low at its end instead of 68 mV. This is open (signoff/pending, held_cm).
 
 | Figure (extracted op-amp and CMFB) | tt | slow | fast |
 |---|---|---|---|
