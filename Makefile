@@ -44,7 +44,8 @@ signoff: all
 
 # Main job: the equalized eye at the typical corner
 eye: all
-	signoff sim signoff/orceq.toml eye --corner tt
+	signoff sim signoff/orceq.toml eye --corner tt --out build/eye
+	$(PY) tools/plots.py --eye build/eye/spec/eye/tt --out build/eye
 
 # One bench at one corner: make sim BENCH=trim CORNER=slow
 CORNER ?= tt

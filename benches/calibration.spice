@@ -38,6 +38,9 @@ cdone cal_done vss 20f
 set num_threads=1
 save vdd cal_done code_0 code_1 code_2 code_3 code_4
 tran 50p 1u
+set wr_singlescale
+set wr_vecnames
+wrdata calibration.dat v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(cal_done)
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
 let done = v(cal_done)[last] gt half

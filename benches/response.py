@@ -54,7 +54,9 @@ save sp sn bp bn xeq.m1p xeq.m1n xeq.m2p xeq.m2n outp outn
 ac dec 40 100k 2g
 let source = v(sp) - v(sn)
 let out = v(outp) - v(outn)
+let cable = v(bp) - v(bn)
 wrdata flat.dat source out
+wrdata cable.dat source cable
 {alters}
 ac dec 40 100k 2g
 let in1 = v(bp) - v(bn)
@@ -64,7 +66,7 @@ let out3 = v(outp) - v(outn)
 wrdata stage1.dat in1 out1
 wrdata stage2.dat out1 out2
 wrdata stage3.dat out2 out3
-.endc
+{every_code}.endc
 .end
 """
 
@@ -83,6 +85,23 @@ def k_alters(codes, supply):
                      for stage, code in enumerate(codes, start=1) for bit in range(3))
 
 
+def every_code_runs(supply):
+    """An .ac run at each k code below the top one, every stage at that code."""
+    runs = []
+    for code in range(7):
+        runs.append(k_alters((code, code, code), supply) + f"""
+ac dec 40 100k 2g
+let in1 = v(bp) - v(bn)
+let out1 = v(xeq.m1p) - v(xeq.m1n)
+let out2 = v(xeq.m2p) - v(xeq.m2n)
+let out3 = v(outp) - v(outn)
+wrdata stage1_k{code}.dat in1 out1
+wrdata stage2_k{code}.dat out1 out2
+wrdata stage3_k{code}.dat out2 out3
+""")
+    return "".join(runs)
+
+
 def main():
     supply = bench.vdd()
 
@@ -94,7 +113,8 @@ def main():
     circuits = "\n".join(bench.circuit(name) for name in AC_CIRCUITS) + (bench.ROOT / "benches" / "cable.spice").read_text()
     ties = bench.tie_lines("tie", [f"code_{bit}" for bit in range(5)], code)
     text = AC_DECK.format(includes=bench.includes(), circuits=circuits, vdd=supply, ties=ties,
-                          k_sources=k_sources(CODES_100M).replace("{vdd}", str(supply)), alters=k_alters(TOP_CODES, supply))
+                          k_sources=k_sources(CODES_100M).replace("{vdd}", str(supply)), alters=k_alters(TOP_CODES, supply),
+                          every_code=every_code_runs(supply))
     bench.run(text, "response")
     print(f"code_used = {code}")
 
@@ -106,6 +126,12 @@ def main():
         freq, transfer = read_ratio(place / f"stage{stage}.dat")
         print(f"boost{stage}_db = {boost_db(freq, transfer):.3f}")
         print(f"stage{stage}_gain_62m5_db = {20 * np.log10(abs(np.interp(62.5e6, freq, np.abs(transfer)))):.3f}")
+
+    # boost at every lower k code, for the datasheet
+    for code in range(7):
+        for stage in (1, 2, 3):
+            freq, transfer = read_ratio(place / f"stage{stage}_k{code}.dat")
+            print(f"stage{stage}_k{code}_boost_db = {boost_db(freq, transfer):.3f}")
     return 0
 
 
