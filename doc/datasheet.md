@@ -20,7 +20,7 @@ A constant-gm reference on rppd biases every op-amp, so the op-amp bandwidth tra
 
 ## Calibration
 
-At power-on a successive-approximation search sets the capacitor code against a replica RC built from the same rppd and cap_cmim units. The search starts 40 clocks after rst_n is released with pd low. Each bit takes four clocks: the replica capacitor is reset, charged from vdd for exactly one clock period, and compared with a fixed ratio of vdd. A capacitor voltage above the threshold means that RC is short, so the trial bit is kept. The threshold is shifted by half a code step, so the search rounds. cal_done rises one clock after the last bit, about 61 clocks after the release, and the NAND2 at the clock pin then stops the clock inside the macro.
+At power-on a successive-approximation search sets the capacitor code against a replica RC built from the same rppd and cap_cmim units. The search starts 40 clocks after rst_n is released with pd low. Each bit takes four clocks: the replica capacitor is reset, charged from vdd for exactly one clock period, and compared with a fixed ratio of vdd. A capacitor voltage above the threshold means that RC is short, so the trial bit is kept. The threshold is shifted by half a code step, so the search rounds. cal_done rises one clock after the last bit, about 60 clocks after the release, and the clock gate at the pin (a NOR2 of pd and cal_done enabling a NAND2 and an inverter) then stops the clock inside the macro.
 
 The code is held through power-down, and only rst_n starts a new search. A pd pulse during a search returns the logic to its wait, and the search starts again from the top bit once pd is low for 40 clocks.
 
@@ -39,48 +39,131 @@ The code is held through power-down, and only rst_n starts a new search. A pd pu
 | cal_done | output | calibration finished |
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
-## Power-down
+## Pin timing
 
-While pd is high the op-amps, the reference core and the vcm follower are off, and the clock stops at the NAND2 on the clk pin. Hold switches tie every stage output and every series-capacitor node to vcm, which then comes from the micropower Vgs replica through a transmission gate. The op-amp output devices sit on head and foot switches that are joined in power-down, and strong pull-ups shut the output PMOS devices before the charge on their head node reaches the outputs. When pd falls the reference restarts within about 30 ns (startup bench) and the stages settle to the held code's response, with no new search.
+| Pin | Timing |
+|---|---|
+| clk | 125 MHz, 8 ns period, 50% duty cycle. Used only by the calibration, and gated off inside the macro in power-down and after cal_done. |
+| rst_n | Asynchronous assertion clears the code and cal_done. The search starts 40 or 41 clocks after release with pd low, one clock more when the release falls close to a clock edge. |
+| pd | Asynchronous in both directions. pd during a search returns the logic to its wait, and the search restarts from the top bit 40 or 41 clocks after pd falls. pd after cal_done leaves the code as it is. |
+| cal_done | Rises about 60 clocks (480 ns) after the release, and stays high until rst_n is asserted. |
+| code_0..code_4 | Valid while cal_done is high, static until the next reset. |
+| k1..k3 | Static settings. A change of code while active moves the stage's response through a transient that is not characterised, so change them in power-down or before calibration. |
+| inp, inn | Differential input on vcm, 0.5 Vppd at the line side of 100 m of cable. |
 
-The held common mode is allowed 20 mV from the active one, a limit derived from the wake-up row. A common-mode error on the series-capacitor nodes decays with RT·C after pd falls, which is 40 ns in stage 1. Mismatch converts a few percent of it into a differential error, and 10% of 20 mV is 2 mV, which stays inside the 1% band (2.5 mV) that the wake-up row uses for a 0.25 V input. A larger error would add its own decay to the wake-up time.
+## Power-down and wake-up
 
-Settled, the held nodes sit within 1.0, 9.9 and 10.5 mV of the active common mode at tt, slow and fast (holdcm bench, DC operating points, in the signoff run at commit 99feea4, extracted). Through a sleep they do not yet meet the limit at slow and fast: in the power bench at commit 7dc9576 (extracted), the held common mode falls by 46 to 49 mV within 50 ns of pd rising at fast and returns only through the Vgs replica, whose output resistance is about 170 kOhm, over tens of microseconds. Wake-up still meets its row after a 20 ns sleep, after the sleep whose held state is worst, and after 30 µs. Both held rows stand in signoff/pending.
+While pd is high the op-amps, the reference core and the vcm follower are off, and the clock stops at the clock gate on the clk pin. Hold switches tie every stage output and every series-capacitor node to vcm, which then comes from the micropower Vgs replica through a transmission gate. The op-amp output devices sit on head and foot switches that are joined in power-down, and strong pull-ups shut the output PMOS devices before the charge on their head node reaches the outputs. The code and cal_done are held.
+
+When pd falls the sequence is:
+1. The reference restarts within about 30 ns (startup bench).
+2. The op-amps and CMFB settle with the reference, and the hold switches open.
+3. Each series-capacitor node returns from vcm to its signal level with the time constant RT·C of its stage, 40 ns in stage 1, and the output settles to the held code's response with no new search.
+
+The wake-up row asks for the output within 1% of its final value 500 ns after pd falls, for a 0.25 V differential DC input. It is run after a 20 ns sleep, after a 30 µs sleep with the clock stopped, and after the sleep length whose held state is worst.
+
+The power-down current of the analog part is simulated with the clock running (power bench). The calibration logic's leakage is an estimate from the power report of the stock OpenROAD flow (Liberty leakage of the placed cells): 0.116 µW at the library's slow corner (1.08 V, 125 C) and 0.067 µW at its fast corner (1.32 V, −40 C), that is about 0.11 µA and 0.05 µA, from the flow bench of the CI run at commit c4cce32. The Liberty files have no corner at 85 C, so this figure is not part of the simulated power-down current and adds to it.
+
+The held common mode is allowed 20 mV from the active one, a limit derived from the wake-up row. A common-mode error on the series-capacitor nodes decays with RT·C after pd falls, which is 40 ns in stage 1. Mismatch converts a few percent of it into a differential error, and 10% of 20 mV is 2 mV, which stays inside the 1% band (2.5 mV) that the wake-up row uses for a 0.25 V input. A larger error would add its own decay to the wake-up time. Settled, the held nodes meet the limit at every corner (held_dc_nominal below). Through a sleep they do not yet meet it at slow and fast: the held common mode falls by 46 to 49 mV within 50 ns of pd rising at fast and returns only through the Vgs replica, whose output resistance is about 170 kOhm, over tens of microseconds (power bench at commit 7dc9576). Wake-up still meets its row after every sleep tried. Both held rows stand in signoff/pending.
+
+![Wake-up at tt after a 30 µs sleep](plots/wake.png)
 
 ## Characteristics
 
-The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs). The view column gives what was simulated: "extracted" is the drawn op-amp and CMFB of stages 2 and 3 from their extraction inside the schematic of everything else (estimated wire loads, no other layout), and "schematic" is transistor netlists alone. Figures come from one `signoff run signoff/orceq.toml --only spec` at commit 99feea4; the power rows come from `signoff sim signoff/orceq.toml power` at commit 7dc9576, with the same circuit.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs). Each figure is the worst at its corner over every code, stage and run that the bench prints, and the last figure column gives the worst of the mismatch samples and other runs with where it was taken. A figure in bold misses its limit and stands in signoff/pending. The view column gives what was simulated:
+- extracted: the drawn op-amp and CMFB of stages 2 and 3 from their extraction, inside the schematic of everything else (estimated wire loads, no other layout);
+- schematic: transistor netlists alone;
+- model against extracted: the stage model compared with the extracted view.
 
-| Parameter | Condition | tt | slow | fast | View | Bench |
-|---|---|---|---|---|---|---|
-| Calibrated capacitor code | power-on | 12 | 4 | 21 | schematic | trim |
-| wp1 error after trim, stage 1 / 2 / 3 | worst over k codes 1 to 7 | −1.1 / −1.0 / −1.2% | +1.1 / +1.3 / +1.1% | −0.4 / −0.2 / +0.3% | schematic | trim |
-| wp1 drift, calibrated at one end of 0 to 85 C | every k code, code held | −2.5 to +2.2% | −1.4 to +1.3% | −2.3 to +2.1% | schematic | trim_drift |
-| Calibrated code with rppd scaled by 0.7 / 1.3 | tt | 29 / 2 | | | schematic | trim |
-| Flatness of cable and equalizer | 1 to 62.5 MHz, calibrated | ±0.44 dB | ±0.49 dB | ±0.35 dB | extracted | response |
-| Boost at k code 7, stage 1 / 2 / 3 | loaded by the next stage | 9.65 / 11.31 / 9.46 dB | 9.71 / 11.22 / 9.31 dB | 9.63 / 11.38 / 9.56 dB | extracted | response |
-| Inner PAM5 eye | 200 symbols, best phase | 59.0% | 56.5% | 59.7% | extracted | eye |
-| Active power | after calibration | 7.77 mW | 5.05 mW | 13.28 mW | extracted | power |
-| Power-down current | clock running | 0.95 µA | 0.63 µA | 3.41 µA | extracted | power |
-| Wake-up to 1% | 0.25 V differential input, worst sleep | 171.7 ns | 184.5 ns | 161.6 ns | extracted | power |
-| Held against active common mode | largest over a 30 µs sleep | 11.3 mV | **26.0 mV** | **74.8 mV** | extracted | power |
-| Held against active common mode, settled | DC | 1.0 mV | 9.9 mV | 10.5 mV | extracted | holdcm |
-| Differential phase margin | every stage and k code | 57.0° | 57.1° | 58.9° | extracted | stability |
-| Common-mode phase margin | every stage | 52.1° | 54.5° | 49.0° | extracted | stability |
-| Closed-loop pole wt/NG over 2·wp1 | every stage and code | 1.34 | 1.06 | 1.81 | extracted | stability |
-| vcm follower phase margin | equalizer on vcm | 51.2° | 57.1° | 49.6° | extracted | follower |
-| Op-amp \|A\|·f at 200 MHz | stage-2 and stage-3 loads | 2.71 GHz | 2.13 GHz | 3.69 GHz | extracted | opamp_ol |
-| Op-amp DC gain | lowest stage | 36.8 dB | 38.2 dB | 36.3 dB | extracted | opamp_ol |
-| Op-amp input capacitance | per side, largest stage | 55.5 fF | 53.2 fF | 59.0 fF | extracted | opamp_ol |
-| Tail Vds − Vdsat | lowest tail | 61 mV | 22 mV | 99 mV | extracted | opamp_ol |
-| Comparator input offset | calibrator's loads | 0.40 mV | 0.30 mV | 0.55 mV | schematic | comparator |
-| HD3 | 0.5 Vppd at 10 MHz | −60.0 dBc | −54.4 dBc | −61.7 dBc | extracted | linearity |
+The rows are those of signoff/orceq.toml and its locked limits, and the table is written by tools/datasheet.py from the values of one sign-off run.
+
+<!-- generated by tools/datasheet.py from the values of `signoff run signoff/orceq.toml` at commit c4cce32; edit the generator, not the table -->
+Figures from `signoff run signoff/orceq.toml` in the CI run at commit c4cce32.
+
+| Row | Condition | Limit | tt | slow | fast | Other runs, worst | View | Bench |
+|---|---|---|---|---|---|---|---|---|
+| eye_typical | inner PAM5 eye over 200 PRBS symbols after 100 m of CAT5, calibrated code, share of the mean level spacing | ≥ 30 % | 59 |  |  |  | extracted | eye |
+| eye | inner PAM5 eye over 200 PRBS symbols after 100 m of CAT5, calibrated code, share of the mean level spacing | ≥ 30 % | 59 | 56.52 | 59.72 |  | extracted | eye |
+| flatness | cable times equalizer, largest deviation from its mean, 1 to 62.5 MHz | ≤ 1.5 dB | 0.438 |  |  |  | extracted | response |
+| boost_stage1 | stage 1 at its highest k code, loaded by stage 2 | ≥ 9 dB | 9.645 | 9.705 | 9.625 |  | extracted | response |
+| boost_stage2 | stage 2 at its highest k code, loaded by stage 3 | ≥ 9 dB | 11.31 | 11.22 | 11.38 |  | extracted | response |
+| boost_stage3 | stage 3 at its highest k code, loaded as at the ADC | ≥ 9 dB | 9.455 | 9.305 | 9.555 |  | extracted | response |
+| phase_margin | differential loop of each stage at every k code | ≥ 45 deg | 57.02 | 57.08 | 58.95 |  | extracted | stability |
+| cm_phase_margin | common-mode feedback loop of each stage | ≥ 45 deg | 52.08 | 54.51 | 49 |  | extracted | stability |
+| wp1_stage1 | boost pole of stage 1 against its target, after calibration | -5 to 5 % | -1.056 | 1.128 | -0.443 |  | schematic | trim |
+| wp1_stage2 | boost pole of stage 2 against its target, after calibration | -5 to 5 % | -1.013 | 1.262 | -0.223 |  | schematic | trim |
+| wp1_stage3 | boost pole of stage 3 against its target, after calibration | -5 to 5 % | -1.206 | 1.147 | 0.342 |  | schematic | trim |
+| wp1_mismatch_stage1 | stage 1 boost pole after calibration, fixed-seed mismatch | -5 to 5 % |  |  |  | 1.505 (tt sample 9) | schematic | trim |
+| wp1_mismatch_stage2 | stage 2 boost pole after calibration, fixed-seed mismatch | -5 to 5 % |  |  |  | 1.665 (tt sample 5) | schematic | trim |
+| wp1_mismatch_stage3 | stage 3 boost pole after calibration, fixed-seed mismatch | -5 to 5 % |  |  |  | -1.741 (tt sample 6) | schematic | trim |
+| wake_up | power-down release to within 1% of the final output, 0.25 V differential DC input, code held | ≤ 500 ns | 171.7 | 184.5 | 161.6 |  | extracted | power |
+| power_down_current | supply current in power-down with the clock running | ≤ 5 uA | 0.9466 | 0.6266 | 3.412 |  | extracted | power |
+| active_power | whole macro after calibration | ≤ 20 mW | 7.769 |  |  |  | extracted | power |
+| bias_startup | self-biased reference within 2% of its final current after a slow supply ramp and after power-down release | ≤ 300 ns | 19.02 | 31.28 | 12.44 |  | schematic | startup |
+| model_agreement | Verilog-A model against transistors, three-stage gain at 62.5 MHz | ≤ 1 dB | 0.033 | 0.035 | 0.059 |  | model against extracted | model |
+| hd3 (stretch) | 0.5 Vppd sine at 10 MHz at the input | ≤ -45 dBc | -59.99 | -54.43 | -61.68 |  | extracted | linearity |
+| logic_bench | self-checking SAR bench around the replica model | ≤ 0 | 0 |  |  |  | RTL and gate level | logic |
+| logic_reset | outputs that are unknown after reset | ≤ 0 | 0 |  |  |  | RTL and gate level | logic |
+| flow_violations | routing and DRC violations after the stock OpenROAD flow | ≤ 0 | 0 |  |  |  | routed logic | flow |
+| setup_slack_slow | worst setup slack at the kit's slow corner with a 5% derate | ≥ 0 ns | 5.102 |  |  |  | routed logic | flow |
+| hold_slack_slow | worst hold slack at the kit's slow corner with a 5% derate | ≥ 0 ns | 0.444 |  |  |  | routed logic | flow |
+| setup_slack_fast | worst setup slack at the kit's fast corner with a 5% derate | ≥ 0 ns | 5.865 |  |  |  | routed logic | flow |
+| hold_slack_fast | worst hold slack at the kit's fast corner with a 5% derate | ≥ 0 ns | 0.187 |  |  |  | routed logic | flow |
+| held_cm | held against active common mode of the stage outputs and series-capacitor nodes, largest deviation from 20 ns after pd rises to the end of a 30 us sleep | ≤ 20 mV | 11.27 | **26.04** | **74.84** |  | extracted | power |
+| held_dc | settled held against active common mode of every stage output and series-capacitor node, DC operating points with the codes tied, fixed-seed mismatch | ≤ 20 mV |  |  |  | **23.07** (tt sample 8) | extracted | holdcm |
+| held_dc_nominal | settled held against active common mode, DC operating points with the codes tied | ≤ 20 mV | 0.954 | 9.898 | 10.5 |  | extracted | holdcm |
+| working_tails | Vds of every op-amp and CMFB tail in the active operating point | ≥ 100 mV | 217 | 153.6 | 301.1 |  | extracted | holdcm |
+| stage1_current | stage-1 supply current in the active operating point, 0.49 to 1.06 mA as designed | 0.3 to 1.5 mA | 0.6798 | 0.4903 | 1.059 |  | extracted | holdcm |
+| stage2_current | stage-2 supply current in the active operating point, 2.0 to 4.3 mA as designed | 1.2 to 6 mA | 2.738 | 1.977 | 4.256 |  | extracted | holdcm |
+| stage3_current | stage-3 supply current in the active operating point, 2.0 to 4.3 mA as designed | 1.2 to 6 mA | 2.738 | 1.977 | 4.256 |  | extracted | holdcm |
+| trim_code | calibrated capacitor code off both ends of the 5-bit range | 1 to 30 | 12 | 4 | 21 |  | schematic | trim |
+| trim_code_mismatch | calibrated capacitor code off both ends of its range, fixed-seed mismatch | 1 to 30 |  |  |  | 11 (tt sample 4) | schematic | trim |
+| trim_code_rc_spread | calibrated code with rppd's sheet resistance scaled by 0.7 and 1.3 (SIGNOFF_RCSCALE in the trim bench) | 1 to 30 |  |  |  | 29 (tt rcscale=0.7) | schematic | trim |
+| wp1_rc_spread_stage1 | stage 1 boost pole after calibration, every k code, rppd's sheet resistance scaled by 0.7 and 1.3 | -5 to 5 |  |  |  | 0.4 (tt rcscale=0.7) | schematic | trim |
+| wp1_rc_spread_stage2 | stage 2 boost pole after calibration, every k code, rppd's sheet resistance scaled by 0.7 and 1.3 | -5 to 5 |  |  |  | 0.654 (tt rcscale=0.7) | schematic | trim |
+| wp1_rc_spread_stage3 | stage 3 boost pole after calibration, every k code, rppd's sheet resistance scaled by 0.7 and 1.3 | -5 to 5 |  |  |  | 1.166 (tt rcscale=0.7) | schematic | trim |
+| wp1_drift_stage1 | stage 1 boost pole at every k code, calibrated at one end of 0 to 85 C and read at the other with the code held | -5 to 5 |  |  |  | -2.388 (tt temp=0) | schematic | trim_drift |
+| wp1_drift_stage2 | stage 2 boost pole at every k code, calibrated at one end of 0 to 85 C and read at the other with the code held | -5 to 5 |  |  |  | -2.229 (tt temp=0) | schematic | trim_drift |
+| wp1_drift_stage3 | stage 3 boost pole at every k code, calibrated at one end of 0 to 85 C and read at the other with the code held | -5 to 5 |  |  |  | -2.457 (tt temp=0) | schematic | trim_drift |
+| reset_pd_done_in_pd | cal_done anywhere from rst_n released with pd high until pd falls 300 ns later, clock running | ≤ 0 | 0 | 0 | 0 |  | extracted | reset_pd |
+| reset_pd_done | cal_done at the end of the search that starts 40 clocks after pd falls, rst_n released under pd | ≥ 1 | 1 | 1 | 1 |  | extracted | reset_pd |
+| reset_pd_code | code after a reset released under pd against the code of a power-on calibration at the same corner | ≤ 1 LSB | 0 | 0 | 0 |  | extracted | reset_pd |
+| closed_loop_pole | closed-loop pole wt/NG over 2*wp1 of each stage (4, 90, 120 MHz) at every k code, capacitor codes 16, 0 and 31 | ≥ 1 ratio | 1.337 | 1.057 | 1.811 |  | extracted | stability |
+| follower_phase_margin | vcm follower's two-stage Miller loop opened at its feedback gate by double injection, loaded by the equalizer's CMFB references, hold switches and the stage-1 input termination | ≥ 45 deg | 51.18 | 57.13 | 49.57 |  | extracted | follower |
+| opamp_gbw | size-1 op-amp, |A|*f at 200 MHz in the stage-2 and stage-3 networks with their loads, k code 0, capacitor code 16 | ≥ 2 GHz | 2.71 | 2.132 | 3.689 |  | extracted | opamp_ol |
+| opamp_dc_gain | open-loop DC gain of each stage's op-amp with the stage's network and load | ≥ 30 dB | 36.84 | 38.17 | 36.3 |  | extracted | opamp_ol |
+| opamp_input_capacitance | each stage's op-amp input capacitance per side at 500 MHz, loop closed | 0 to 50 fF | **55.54** | **53.23** | **59.03** |  | extracted | opamp_ol |
+| tail_saturation | Vds - Vdsat of the op-amp and CMFB tails of every stage | ≥ 0 mV | 60.71 | 21.83 | 98.98 |  | extracted | opamp_ol |
+| comparator_offset | input offset magnitude with the calibrator's unequal input loads, mid-point of rising and falling 0.1 mV staircases | ≤ 2 mV | 0.4 | 0.3 | 0.55 |  | schematic | comparator |
+<!-- end of generated table -->
+
+The drawn block has its own configuration, signoff/orceq_opamp.toml: DRC clean and LVS matched for opamp and cmfb, and the stage-2 and stage-3 networks closed around the extraction at every k code and capacitor codes 0, 16 and 31 (worst loop margin 57.0° at tt, 57.1° at slow and 59.0° at fast, run at commit 043552a).
 
 The input capacitance of the extracted op-amp is above its 50 fF budget (44 to 47 fF on the schematic), because the drawn cell's input wiring adds 8 to 14 fF a side. Cf of stages 2 and 3 is 62 fF to match it. That row stands in signoff/pending.
 
+## Curves
+
+Each stage at every k code, loaded by the next stage, with the calibrated code at tt:
+
+![Each stage at every k code](plots/kcodes.png)
+
+Cable, equalizer and both together at the 100 m codes (2, 7 and 2) at tt:
+
+![Cable and equalizer at the 100 m codes](plots/response.png)
+
+Eye at tt after 100 m of CAT5, 200 symbols:
+
+![Eye at tt after 100 m of CAT5](plots/eye.png)
+
+Capacitor code through the power-on search at tt:
+
+![Calibration search](plots/calibration.png)
+
+The plots are drawn by tools/plots.py from run folders, all with the extracted op-amp and CMFB: the k codes, the response and the calibration search from `signoff sim signoff/orceq.toml response --corner tt` at commit 6a89418, and the eye and the wake-up from the eye and power benches at tt of the CI run at commit c4cce32.
+
 ## Layout
 
-The op-amp and CMFB of stages 2 and 3 are drawn by layout/draw.py from the kit's PCells (`make layout`, into build/layout). Each is its own cell with no parameters, so the common-mode loop can still be opened between them. The input pairs are common-centroid with dummies, the mirrors and the CMFB pair are interdigitated, and the Miller capacitors and nulling resistors sit symmetric about the centre line. `signoff run signoff/orceq_opamp.toml` checks DRC and LVS and closes the stage-2 and stage-3 networks around the extraction at every k code and capacitor codes 0, 16 and 31 (worst loop margin 57.0° at tt, 57.1° at slow and 59.0° at fast, run at commit 043552a).
+The op-amp and CMFB of stages 2 and 3 are drawn by layout/draw.py from the kit's PCells (`make layout`, into build/layout). Each is its own cell with no parameters, so the common-mode loop can still be opened between them. The input pairs are common-centroid with dummies, the mirrors and the CMFB pair are interdigitated, and the Miller capacitors and nulling resistors sit symmetric about the centre line.
 
 | Cell | Size | Devices (schematic) |
 |---|---|---|
@@ -89,8 +172,4 @@ The op-amp and CMFB of stages 2 and 3 are drawn by layout/draw.py from the kit's
 
 ![Drawn op-amp and CMFB](plots/layout.png)
 
-![Cable and equalizer response at tt, and each stage at its top k code](plots/response.png)
-
-![Eye at tt after 100 m of CAT5](plots/eye.png)
-
-The response and eye plots are drawn by tools/plots.py from the run folders of the response and eye benches at tt of the `signoff run signoff/orceq.toml --only spec` at commit 99feea4 (extracted op-amp and CMFB). The layout plot is drawn by layout/plot.py (`make layout-plot`).
+The layout plot is drawn by layout/plot.py (`make layout-plot`).
