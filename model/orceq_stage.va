@@ -3,21 +3,50 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
+// One shunt branch of weight w: RT/w with its substrate capacitance at the middle, the top
+// node's own load, the enabled parts through their switches' on-resistance, and the off parts
+// in series with their switches' junctions. Both bottom nodes keep a floor conductance, so
+// that a branch with no part on one side still has a DC solution.
+`define BRANCH(t, mid, top, bon, boff, w, enable) \
+    I(t, mid) <+ V(t, mid) * 2 * (w) / rt; \
+    I(mid, top) <+ V(mid, top) * 2 * (w) / rt; \
+    I(mid, vcm) <+ (w) * cpt * ddt(V(mid, vcm)); \
+    I(top, vcm) <+ ((w) * ctop + ctop0) * ddt(V(top, vcm)); \
+    I(top, bon) <+ (enable) * (w) * con * ddt(V(top, bon)); \
+    I(bon, vcm) <+ V(bon, vcm) * ((enable) * (w) * con / tsw + gfloor) + (enable) * (w) * con * cjr * ddt(V(bon, vcm)); \
+    I(top, boff) <+ (w) * (cfull - (enable) * con) * ddt(V(top, boff)); \
+    I(boff, vcm) <+ V(boff, vcm) * ((w) * (cfull - (enable) * con) * rleak + gfloor) + (w) * (cfull - (enable) * con) * cjr * ddt(V(boff, vcm));
+
 module orceq_stage(inp, inn, outp, outn, vcm);
     inout inp, inn, outp, outn, vcm;
     electrical inp, inn, outp, outn, vcm;
-    electrical sump, sumn, tp, tn, midp, midn, unitp, unitn, pole1, pole2;
+    electrical sump, sumn, tp, tn, pole1, pole2;
+    electrical mid1p, top1p, on1p, off1p, mid2p, top2p, on2p, off2p, mid4p, top4p, on4p, off4p;
+    electrical mid1n, top1n, on1n, off1n, mid2n, top2n, on2n, off2n, mid4n, top4n, on4n, off4n;
+
+    // codes of this instance
+    (*type="instance"*) parameter integer code = 16 from [0:31];
+    (*type="instance"*) parameter integer k = 0 from [0:7];
 
     // stage network, one half
     parameter real ri = 4e3 from (0:inf);
     parameter real ra = 2.8e3 from (0:inf);
     parameter real rb = 1.2e3 from (0:inf);
-    parameter real rt = 1e3 from (0:inf);
-    parameter real c = 1e-12 from (0:inf);
-    parameter real cpt = 0 from [0:inf);
-    parameter real ct = 0 from [0:inf);
-    parameter integer k = 0 from [0:7];
     parameter real cf = 50e-15 from [0:inf);
+    parameter real cs = 0 from [0:inf);
+    parameter real ct = 0 from [0:inf);
+
+    // unit branch of weight 1
+    parameter real rt = 1e3 from (0:inf);
+    parameter real cpt = 0 from [0:inf);
+    parameter real cfix = 0.72e-12 from (0:inf);
+    parameter real cstep = 0.75e-12 / 31 from (0:inf);
+    parameter real tsw = 20e-12 from (0:inf);
+    parameter real cjr = 0.1 from [0:inf);
+    parameter real rleak = 0 from [0:inf);
+    parameter real ctop = 0 from [0:inf);
+    parameter real ctop0 = 0 from [0:inf);
+    parameter real gfloor = 1e-12 from (0:inf);
 
     // amplifier
     parameter real a0 = 50 from (0:inf);
@@ -26,12 +55,20 @@ module orceq_stage(inp, inn, outp, outn, vcm);
     parameter real cin = 30e-15 from [0:inf);
     parameter real rout = 10 from (0:inf);
 
-    real tau1, tau2;
+    real tau1, tau2, con, cfull;
+    integer enable1, enable2, enable4;
 
     analog begin
         tau1 = a0 / (`M_TWO_PI * gbw);
         // fp2 = 0 leaves one pole
         tau2 = fp2 > 0 ? 1 / (`M_TWO_PI * fp2) : 0;
+
+        // bank of a unit branch as the code maps it
+        con = cfix + cstep * code;
+        cfull = cfix + 31 * cstep;
+        enable1 = k % 2;
+        enable2 = (k / 2) % 2;
+        enable4 = (k / 4) % 2;
 
         // input resistors
         I(inp, sump) <+ V(inp, sump) / ri;
@@ -42,27 +79,24 @@ module orceq_stage(inp, inn, outp, outn, vcm);
         I(tp, outp) <+ V(tp, outp) / rb;
         I(sumn, tn) <+ V(sumn, tn) / ra;
         I(tn, outn) <+ V(tn, outn) / rb;
-
-        // One unit branch per half is solved, and k of them draw k times its current.
-        // Its RT carries its substrate capacitance cpt at the middle.
-        I(midp, vcm) <+ V(midp, tp) * 2 / rt + cpt * ddt(V(midp, vcm)) + V(midp, unitp) * 2 / rt;
-        I(midn, vcm) <+ V(midn, tn) * 2 / rt + cpt * ddt(V(midn, vcm)) + V(midn, unitn) * 2 / rt;
-        I(unitp, vcm) <+ V(unitp, midp) * 2 / rt + c * ddt(V(unitp, vcm));
-        I(unitn, vcm) <+ V(unitn, midn) * 2 / rt + c * ddt(V(unitn, vcm));
-        I(tp, vcm) <+ k * V(tp, midp) * 2 / rt;
-        I(tn, vcm) <+ k * V(tn, midn) * 2 / rt;
-
-        // T node load of the disabled branches
         I(tp, vcm) <+ ct * ddt(V(tp, vcm));
         I(tn, vcm) <+ ct * ddt(V(tn, vcm));
+
+        // shunt branches, enabled or not by the k code
+        `BRANCH(tp, mid1p, top1p, on1p, off1p, 1, enable1)
+        `BRANCH(tp, mid2p, top2p, on2p, off2p, 2, enable2)
+        `BRANCH(tp, mid4p, top4p, on4p, off4p, 4, enable4)
+        `BRANCH(tn, mid1n, top1n, on1n, off1n, 1, enable1)
+        `BRANCH(tn, mid2n, top2n, on2n, off2n, 2, enable2)
+        `BRANCH(tn, mid4n, top4n, on4n, off4n, 4, enable4)
 
         // lead capacitors
         I(outp, sump) <+ cf * ddt(V(outp, sump));
         I(outn, sumn) <+ cf * ddt(V(outn, sumn));
 
-        // amplifier input capacitance
-        I(sump, vcm) <+ cin * ddt(V(sump, vcm));
-        I(sumn, vcm) <+ cin * ddt(V(sumn, vcm));
+        // summing nodes, amplifier input and wiring
+        I(sump, vcm) <+ (cin + cs) * ddt(V(sump, vcm));
+        I(sumn, vcm) <+ (cin + cs) * ddt(V(sumn, vcm));
 
         // two poles of the differential gain
         I(pole1) <+ V(pole1) - a0 * V(sumn, sump);

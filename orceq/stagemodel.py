@@ -132,3 +132,15 @@ def resistance(admittance):
     if not admittance.real > 0:
         raise ModelError(f"admittance {admittance:.4g} has no positive conductance")
     return 1 / admittance.real
+
+
+def pole_zero(freq, gain):
+    """Pole and zero frequencies of -(1 + jf/fz)/(1 + jf/fp) through one complex gain at freq."""
+    shelf = -complex(gain)
+    if not shelf.imag > 0 or shelf.real == 1:
+        raise ModelError(f"gain {gain:.4g} at {freq:g} Hz is no inverting boost of one pole and one zero")
+    pole = shelf.imag * freq / (shelf.real - 1)
+    zero = freq / (shelf.imag + shelf.real * freq / pole)
+    if not pole > 0 or not zero > 0:
+        raise ModelError(f"gain {gain:.4g} at {freq:g} Hz gives pole {pole:.4g} and zero {zero:.4g} Hz")
+    return pole, zero
