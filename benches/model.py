@@ -1,21 +1,29 @@
 """Orceq stage model against the transistors."""
 
+import cmath
 import math
+import os
 import re
 import sys
 
+import numpy as np
+
 from orceq import bench
 from orceq.datafile import read_wrdata
-from orceq.stagemodel import (ModelError, capacitance, instance_parameters, logical_lines, resistance,
-                              spice_number, two_pole, unit_branch)
+from orceq.stagemodel import (TOP_CODE, ModelError, capacitance, fit_bank, instance_parameters, logical_lines,
+                              resistance, spice_number, two_pole)
 
 K_CODES = (2, 7, 2)
-CODE = 16
+K_POINTS = (0, 2, 7)
 FREQ = 62.5e6
+PHASE_FROM = 1e6
+SWEEP_POINTS = 20
 GAIN_LOW = 100e3
 GAIN_HIGH = 200e6
 PASSIVES = 1e6
-BRANCH_BAND = (1e6, 1.5e8)
+BRANCH_BAND = (1e6, 3e8)
+BRANCH_STATES = ((1, 0), (1, TOP_CODE), (0, 0))
+FIT_LIMIT = 0.1
 WIRE = "15f"
 ADC = "0.5p"
 MODEL = bench.ROOT / "build" / "orceq_stage.osdi"
@@ -81,7 +89,9 @@ def stage_half(text):
     tee = ra[2] if ra[1] == summing else ra[1]
     rb = only([r for r in resistors if tee in r[1:3] and "outp" in r[1:3]], f"Rb from {tee} to outp")
     cf = only([c for c in capacitors if set(c[1:3]) == {"outp", summing}], f"Cf from outp to {summing}")
-    body = "\n".join(" ".join(line) for line in (input_resistor, ra, rb, cf))
+    wires = [line.split() for line in lines if line.lower().startswith("c") and len(line.split()) == 4
+             and line.split()[2] == "vss" and line.split()[1] in (summing, tee)]
+    body = "\n".join(" ".join(line) for line in (input_resistor, ra, rb, cf, *wires))
     return (f".subckt stage_half inp {summing} {tee} outp vss {' '.join(defaults)}\n"
             + "\n".join(params) + "\n" + body + "\n.ends stage_half\n")
 
@@ -92,19 +102,27 @@ def stage_parameters():
     return [instance_parameters(text, f"xs{stage}") for stage in (1, 2, 3)]
 
 
-def code_sources(supply):
-    lines = [f"vc{bit} c_{bit} 0 {supply if CODE >> bit & 1 else 0}" for bit in range(5)]
-    for stage, code in enumerate(K_CODES, start=1):
-        lines += [f"vk{stage}{bit} k{stage}_{bit} 0 {supply if code >> bit & 1 else 0}" for bit in range(3)]
+def code_sources(supply, code):
+    lines = [f"vc{bit} c_{bit} 0 {supply if code >> bit & 1 else 0}" for bit in range(5)]
+    for stage, kcode in enumerate(K_CODES, start=1):
+        lines += [f"vk{stage}{bit} k{stage}_{bit} 0 {supply if kcode >> bit & 1 else 0}" for bit in range(3)]
     return "\n".join(lines)
 
 
-def gates(stage):
-    """Segment gate nets of one stage's shunt branches."""
-    return " ".join(f"s{stage}g{weight}_{bit}" for weight in (1, 2, 4) for bit in range(5))
+def branch_lines(stage, values):
+    """Every weight of one stage's shunt branch, enabled at codes 0 and 31 and disabled, each driven at its T node."""
+    lines = [f"* stage {stage} shunt branches"]
+    for weight in (1, 2, 4):
+        for enable, code in BRANCH_STATES:
+            name = f"b{stage}w{weight}e{enable}c{code}"
+            gates = " ".join("vdd" if enable and code >> bit & 1 else "vss" for bit in range(5))
+            lines.append(f"v{name} {name} quiet dc 0 ac 1")
+            lines.append(f"x{name} {name} {'vdd' if enable else 'vss'} {gates} quiet pd pdb vdd vss shunt_branch "
+                         f"rt={values['rt']} cn={values['cn']} weight={weight}")
+    return "\n".join(lines) + "\n"
 
 
-def blocks_deck(supply, stages, probed, half, cells):
+def blocks_deck(supply, stages, probed, half, cells, code):
     """Op-amp in each stage's load, shunt branches and stage passives, all at the corner."""
     stage_text, first, second = probed
     codes = " ".join(f"c_{bit}" for bit in range(5))
@@ -126,17 +144,13 @@ vi{stage}n i{stage}n vground dc 0 ac -0.5
 xs{stage} i{stage}p i{stage}n o{stage}p o{stage}n vcm {k} {codes} ib{2 * stage - 1} ib{2 * stage} pd pdb vdd vss {cells[stage - 1]}_probed {params}
 {load}
 
-* stage {stage} shunt branch, driven against the follower since its current returns through vss
-vt{stage} t{stage} vground dc 0 ac 1
-xkg{stage} {k} {codes} {gates(stage)} vdd vss kgates
-xk{stage} t{stage} {k} {gates(stage)} vcm pd pdb vdd vss kbank rt={values['rt']} cn={values['cn']}
-
+{branch_lines(stage, values)}
 * stage {stage} passives, one node driven in each copy
 """)
-        for case, driven in (("a", "inp"), ("b", "outp"), ("c", "t")):
+        for case, driven in (("a", "inp"), ("b", "outp"), ("c", "t"), ("d", "sum")):
             nets = {node: f"h{stage}{case}_{node}" for node in ("inp", "sum", "t", "outp")}
             lines.append(f"xh{stage}{case} {nets['inp']} {nets['sum']} {nets['t']} {nets['outp']} vss stage_half {half_params}\n")
-            lines += [f"vh{stage}{case}{node} {net} vcm dc 0 ac {1 if node == driven else 0}\n" for node, net in nets.items()]
+            lines += [f"vh{stage}{case}{node} {net} quiet dc 0 ac {1 if node == driven else 0}\n" for node, net in nets.items()]
 
     # print real and imaginary parts
     def emit(name, expression):
@@ -159,10 +173,17 @@ xk{stage} t{stage} {k} {gates(stage)} vcm pd pdb vdd vss kbank rt={values['rt']}
         control += emit(f"rb{stage}", f"i(vh{stage}bt)")
         control += emit(f"cf{stage}", f"i(vh{stage}bsum)")
         control += emit(f"ra{stage}", f"i(vh{stage}csum)")
+        control += emit(f"tee{stage}", f"-i(vh{stage}ct)")
+        control += emit(f"sum{stage}", f"-i(vh{stage}dsum)")
     control += f"ac dec 10 {BRANCH_BAND[0]} {BRANCH_BAND[1]}\n"
+    names = []
     for stage in (1, 2, 3):
-        control += f"let z{stage} = -v(t{stage}) / i(vt{stage})\nlet resistance{stage} = real(z{stage})\nlet reactance{stage} = imag(z{stage})\n"
-    control += "wrdata branches.dat " + " ".join(f"resistance{stage} reactance{stage}" for stage in (1, 2, 3)) + "\n"
+        for weight in (1, 2, 4):
+            for enable, code in BRANCH_STATES:
+                name = f"b{stage}w{weight}e{enable}c{code}"
+                control += f"let {name}_re = real(-i(v{name}))\nlet {name}_im = imag(-i(v{name}))\n"
+                names += [f"{name}_re", f"{name}_im"]
+    control += "wrdata branches.dat " + " ".join(names) + "\n"
 
     return f"""Orceq stage model parameters from blocks
 .option num_threads=1
@@ -183,8 +204,14 @@ xbias ib1 ib2 ib3 ib4 ib5 ib6 vcm pd pdb vdd vss bias
 * Loads returned to vcm itself pull the generator down, and the operating point then has every output low.
 evground vground 0 vcm 0 1
 
+* Drive the branches and passives against a copy of vcm's DC level with no AC on it, since
+* their drives return current into vcm and would move every other drive with it.
+rquiet vcm quietdc 1g
+cquiet quietdc 0 1
+equiet quiet 0 quietdc 0 1
+
 * codes
-{code_sources(supply)}
+{code_sources(supply, code)}
 {''.join(lines)}
 .control
 set num_threads=1
@@ -202,19 +229,18 @@ def complex_figure(found, name):
         raise bench.BenchError(f"the blocks deck printed no {name}") from None
 
 
-def pole_freq(values):
-    """The stage's boost pole at nominal values."""
-    return 1 / (2 * math.pi * spice_number(values["rt"]) * spice_number(values["cn"]))
+def bank_guess(values):
+    """Starting values of the unit branch from the stage's drawn RT and Cn."""
+    rt, cn = spice_number(values["rt"]), spice_number(values["cn"])
+    return {"rt": 0.98 * rt, "cpt": 2e-15 * rt / 1e3, "cfix": 0.72 * cn, "cstep": 0.75 * cn / TOP_CODE,
+            "tsw": 0.02 * rt * cn, "cjr": 0.1, "rleak": 1e4, "ctop": 3e-15}
 
 
 def extract(found, branches, nominal):
-    """Each stage's model parameters from the blocks deck's figures.
-
-    Each branch is fitted from a quarter of its pole frequency up. Below that the disabled branches'
-    off switches leak at fast, which a lossless fit cannot follow and the band does not need.
-    """
+    """Each stage's model parameters from the blocks deck's figures, one set for every code."""
+    freq, columns = branches
     stages = []
-    for stage, code in enumerate(K_CODES, start=1):
+    for stage in (1, 2, 3):
         values = two_pole(complex_figure(found, f"gain{stage}_low"), complex_figure(found, f"gain{stage}_high"), GAIN_HIGH)
         values["gbw_200m"] = abs(complex_figure(found, f"gain{stage}_high")) * GAIN_HIGH
         values["cin"] = capacitance(complex_figure(found, f"input{stage}"), FREQ)
@@ -222,91 +248,121 @@ def extract(found, branches, nominal):
         values["ra"] = resistance(complex_figure(found, f"ra{stage}"))
         values["rb"] = resistance(complex_figure(found, f"rb{stage}"))
         values["cf"] = capacitance(complex_figure(found, f"cf{stage}"), PASSIVES)
-        freq, columns = branches
-        impedance = columns[f"resistance{stage}"] + 1j * columns[f"reactance{stage}"]
-        band = freq >= pole_freq(nominal[stage - 1]) / 4 * 0.99
-        values["rt"], values["c"], values["cpt"], values["ct"] = unit_branch(freq[band], impedance[band], code)
-        values["k"] = code
+        values["ct"] = capacitance(complex_figure(found, f"tee{stage}"), PASSIVES)
+        values["cs"] = capacitance(complex_figure(found, f"sum{stage}"), PASSIVES) - values["cf"]
+        if values["cs"] < 0:
+            raise ModelError(f"stage {stage}: the summing node reads {values['cs'] * 1e15:.2f} fF besides Cf")
+        curves = {}
+        for weight in (1, 2, 4):
+            for enable, code in BRANCH_STATES:
+                name = f"b{stage}w{weight}e{enable}c{code}"
+                curves[(weight, enable, code)] = columns[f"{name}_re"] + 1j * columns[f"{name}_im"]
+        bank, values["fit_error"] = fit_bank(freq, curves, bank_guess(nominal[stage - 1]))
+        if not values["fit_error"] <= FIT_LIMIT:
+            raise ModelError(f"stage {stage}: the branches fit one set of unit values only within {values['fit_error']:.3f}")
+        values.update(bank)
         stages.append(values)
     return stages
 
 
-COMPARE_DECK = """Orceq stage model against the transistors
-.option num_threads=1
-{includes}
-{circuits}
-.param vdd={vdd}
-{models}
+COMPARE_COPY = """
+* transistor equalizer at k code {k} in every stage, 50 Ohm source and termination, ADC load
+xbias{k} ib1_{k} ib2_{k} ib3_{k} ib4_{k} ib5_{k} ib6_{k} vcm{k} pd pdb vdd vss bias
+{ties}
+vsp{k} sp{k} vcm{k} dc 0 ac 0.5
+vsn{k} sn{k} vcm{k} dc 0 ac -0.5
+rsp{k} sp{k} ap{k} 50
+rsn{k} sn{k} an{k} 50
+rtp{k} ap{k} vcm{k} 50
+rtn{k} an{k} vcm{k} 50
+xeq{k} ap{k} an{k} outp{k} outn{k} vcm{k} {knets}
++ code_0 code_1 code_2 code_3 code_4 ib1_{k} ib2_{k} ib3_{k} ib4_{k} ib5_{k} ib6_{k} pd pdb vdd vss equalizer
+cadcp{k} outp{k} vss {adc}
+cadcn{k} outn{k} vss {adc}
 
-* supply and reference
-vsup vdd 0 {vdd}
+* model stages at the same codes, source and loads
+vmsp{k} msp{k} vcm{k} dc 0 ac 0.5
+vmsn{k} msn{k} vcm{k} dc 0 ac -0.5
+rmsp{k} msp{k} map{k} 50
+rmsn{k} msn{k} man{k} 50
+rmtp{k} map{k} vcm{k} 50
+rmtn{k} man{k} vcm{k} 50
+nm1_{k} map{k} man{k} mm1p{k} mm1n{k} vcm{k} stage1 code={code} k={k}
+nm2_{k} mm1p{k} mm1n{k} mm2p{k} mm2n{k} vcm{k} stage2 code={code} k={k}
+nm3_{k} mm2p{k} mm2n{k} moutp{k} moutn{k} vcm{k} stage3 code={code} k={k}
+cmw1_{k} mm1p{k} vss {wire}
+cmw2_{k} mm1n{k} vss {wire}
+cmw3_{k} mm2p{k} vss {wire}
+cmw4_{k} mm2n{k} vss {wire}
+cmadcp{k} moutp{k} vss {adc}
+cmadcn{k} moutn{k} vss {adc}
+"""
+
+
+def compare_deck(supply, code, cards):
+    """Transistor and model equalizers at one capacitor code and each k code, in one AC sweep."""
+    copies = ""
+    names = []
+    for kcode in K_POINTS:
+        knets = " ".join(f"k{kcode}s{stage}_{bit}" for stage in (1, 2, 3) for bit in range(3))
+        kvalue = sum(kcode << (3 * index) for index in range(3))
+        ties = bench.tie_lines(f"tiek{kcode}_", knets.split(), kvalue)
+        copies += COMPARE_COPY.format(k=kcode, code=code, knets=knets, ties=ties, adc=ADC, wire=WIRE)
+    control = ""
+    for kcode in K_POINTS:
+        for kind, out, inp in (("transistor", "out", "a"), ("model", "mout", "ma")):
+            name = f"{kind}_k{kcode}"
+            names.append(name)
+            control += (f"let {name} = (v({out}p{kcode}) - v({out}n{kcode})) / (v({inp}p{kcode}) - v({inp}n{kcode}))\n"
+                        f"let {name}_re = real({name})\nlet {name}_im = imag({name})\n")
+    # end the log sweep on 62.5 MHz exactly, from just below 1 MHz
+    decades = math.ceil(SWEEP_POINTS * math.log10(FREQ / PHASE_FROM)) / SWEEP_POINTS
+    start = FREQ / 10 ** decades
+    circuits = "\n".join(bench.circuit(name) for name in ("equalizer", "stage", "kbank"))
+    return f"""Orceq stage model against the transistors at capacitor code {code}
+.option num_threads=1
+{bench.includes()}
+{circuits}
+.param vdd={supply}
+{cards}
+
+* supply, power-down low and the capacitor code through kit cells
+vsup vdd 0 {supply}
 vgnd vss 0 0
 vpd pd 0 0
-vpdb pdb 0 {vdd}
-xbias ib1 ib2 ib3 ib4 ib5 ib6 vcm pd pdb vdd vss bias
-
-* codes through kit cells
-{ties}
-
-* transistor equalizer, 50 Ohm source and termination, ADC load
-vsp sp vcm dc 0 ac 0.5
-vsn sn vcm dc 0 ac -0.5
-rsp sp ap 50
-rsn sn an 50
-rtp ap vcm 50
-rtn an vcm 50
-xeq ap an outp outn vcm k1_0 k1_1 k1_2 k2_0 k2_1 k2_2 k3_0 k3_1 k3_2
-+ code_0 code_1 code_2 code_3 code_4 ib1 ib2 ib3 ib4 ib5 ib6 pd pdb vdd vss equalizer
-cadcp outp vss {adc}
-cadcn outn vss {adc}
-
-* model stages, same source and loads
-vmsp msp vcm dc 0 ac 0.5
-vmsn msn vcm dc 0 ac -0.5
-rmsp msp map 50
-rmsn msn man 50
-rmtp map vcm 50
-rmtn man vcm 50
-nm1 map man mm1p mm1n vcm stage1
-nm2 mm1p mm1n mm2p mm2n vcm stage2
-nm3 mm2p mm2n moutp moutn vcm stage3
-cmw1 mm1p vss {wire}
-cmw2 mm1n vss {wire}
-cmw3 mm2p vss {wire}
-cmw4 mm2n vss {wire}
-cmadcp moutp vss {adc}
-cmadcn moutn vss {adc}
-
+vpdb pdb 0 {supply}
+{bench.tie_lines("tiec", [f"code_{bit}" for bit in range(5)], code)}
+{copies}
 .control
 pre_osdi ./orceq_stage.osdi
 set num_threads=1
-ac lin 1 {freq} {freq}
-let transistor_gain_db = db((v(outp) - v(outn)) / (v(ap) - v(an)))
-let model_gain_db = db((v(moutp) - v(moutn)) / (v(map) - v(man)))
-let transistor_stage1_db = db((v(xeq.m1p) - v(xeq.m1n)) / (v(ap) - v(an)))
-let transistor_stage2_db = db((v(xeq.m2p) - v(xeq.m2n)) / (v(xeq.m1p) - v(xeq.m1n)))
-let transistor_stage3_db = db((v(outp) - v(outn)) / (v(xeq.m2p) - v(xeq.m2n)))
-let model_stage1_db = db((v(mm1p) - v(mm1n)) / (v(map) - v(man)))
-let model_stage2_db = db((v(mm2p) - v(mm2n)) / (v(mm1p) - v(mm1n)))
-let model_stage3_db = db((v(moutp) - v(moutn)) / (v(mm2p) - v(mm2n)))
-echo "transistor_gain_db = $&transistor_gain_db"
-echo "model_gain_db = $&model_gain_db"
-echo "transistor_stage1_db = $&transistor_stage1_db"
-echo "transistor_stage2_db = $&transistor_stage2_db"
-echo "transistor_stage3_db = $&transistor_stage3_db"
-echo "model_stage1_db = $&model_stage1_db"
-echo "model_stage2_db = $&model_stage2_db"
-echo "model_stage3_db = $&model_stage3_db"
+set wr_singlescale
+set wr_vecnames
+ac dec {SWEEP_POINTS} {start:.9g} {FREQ:.9g}
+{control}wrdata compare_code{code}.dat {" ".join(f"{name}_re {name}_im" for name in names)}
 .endc
 .end
 """
 
 
 def model_cards(stages):
-    keys = ("ri", "ra", "rb", "rt", "c", "cpt", "ct", "k", "cf", "a0", "gbw", "fp2", "cin")
+    keys = ("ri", "ra", "rb", "cf", "cs", "ct", "rt", "cpt", "cfix", "cstep", "tsw", "cjr", "rleak", "ctop",
+            "a0", "gbw", "fp2", "cin")
     return "\n".join(f".model stage{stage} orceq_stage " + " ".join(f"{key}={values[key]:.6g}" for key in keys)
                      for stage, values in enumerate(stages, start=1))
 
+
+def compare(freq, columns, kcode):
+    """Gain in dB of the transistors and the model at 62.5 MHz, and the largest phase difference from 1 MHz."""
+    if not math.isclose(freq[-1], FREQ, rel_tol=1e-6):
+        raise bench.BenchError(f"the sweep ends at {freq[-1]:g} Hz, not at {FREQ:g} Hz")
+    transistor = columns[f"transistor_k{kcode}_re"] + 1j * columns[f"transistor_k{kcode}_im"]
+    model = columns[f"model_k{kcode}_re"] + 1j * columns[f"model_k{kcode}_im"]
+    if not np.all(np.isfinite(transistor)) or not np.all(np.isfinite(model)) or np.any(transistor == 0):
+        raise bench.BenchError(f"k code {kcode}: the sweep holds a gain that is zero or not finite")
+    band = freq >= PHASE_FROM * (1 - 1e-9)
+    phase = max(abs(math.degrees(cmath.phase(ratio))) for ratio in model[band] / transistor[band])
+    return 20 * math.log10(abs(transistor[-1])), 20 * math.log10(abs(model[-1])), phase
 
 
 def main():
@@ -317,10 +373,15 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(MODEL)
 
+    # calibrate as at power-on
+    print("model: calibration transient", file=sys.stderr)
+    calibrated = bench.calibrate()
+    print(f"code_calibrated = {calibrated}")
+
     # read the blocks at this corner
     nominal = stage_parameters()
     stage_text = bench.circuit("stage")
-    deck = blocks_deck(supply, nominal, probed_stage(stage_text), stage_half(stage_text), bench.stage_cells())
+    deck = blocks_deck(supply, nominal, probed_stage(stage_text), stage_half(stage_text), bench.stage_cells(), calibrated)
     found = bench.figures(bench.run(deck, "blocks"))
     names, columns = read_wrdata(bench.folder() / "branches.dat")
     branches = (columns[0], dict(zip(names[1:], columns[1:])))
@@ -331,28 +392,43 @@ def main():
         print(f"stage{stage}_fp2_ghz = {values['fp2'] / 1e9:.3f}")
         print(f"stage{stage}_cin_ff = {values['cin'] * 1e15:.2f}")
         print(f"stage{stage}_cf_ff = {values['cf'] * 1e15:.2f}")
+        print(f"stage{stage}_cs_ff = {values['cs'] * 1e15:.2f}")
+        print(f"stage{stage}_ct_ff = {values['ct'] * 1e15:.2f}")
         print(f"stage{stage}_ri_kohm = {values['ri'] / 1e3:.4f}")
         print(f"stage{stage}_ra_kohm = {values['ra'] / 1e3:.4f}")
         print(f"stage{stage}_rb_kohm = {values['rb'] / 1e3:.4f}")
         print(f"stage{stage}_rt_unit_kohm = {values['rt'] / 1e3:.4f}")
-        print(f"stage{stage}_c_unit_pf = {values['c'] * 1e12:.4f}")
         print(f"stage{stage}_cpt_unit_ff = {values['cpt'] * 1e15:.2f}")
-        print(f"stage{stage}_ct_ff = {values['ct'] * 1e15:.2f}")
+        print(f"stage{stage}_cfix_unit_pf = {values['cfix'] * 1e12:.4f}")
+        print(f"stage{stage}_cstep_unit_ff = {values['cstep'] * 1e15:.3f}")
+        print(f"stage{stage}_tsw_ps = {values['tsw'] * 1e12:.3f}")
+        print(f"stage{stage}_cjr = {values['cjr']:.4f}")
+        print(f"stage{stage}_rleak_per_us = {values['rleak'] * 1e-6:.4g}")
+        print(f"stage{stage}_ctop_ff = {values['ctop'] * 1e15:.2f}")
+        print(f"stage{stage}_bank_fit_error_pct = {100 * values['fit_error']:.3f}")
 
-    # compare three model stages with the transistors
-    circuits = "\n".join(bench.circuit(name) for name in ("equalizer", "stage", "kbank"))
-    k_nets = [f"k{stage}_{bit}" for stage in (1, 2, 3) for bit in range(3)]
-    k_value = sum(code << (3 * index) for index, code in enumerate(K_CODES))
-    ties = bench.tie_lines("tiec", [f"code_{bit}" for bit in range(5)], CODE) + "\n" + bench.tie_lines("tiek", k_nets, k_value)
-    text = COMPARE_DECK.format(includes=bench.includes(), circuits=circuits, vdd=supply, models=model_cards(stages),
-                               ties=ties, adc=ADC, wire=WIRE, freq=FREQ)
-    found = bench.figures(bench.run(text, "compare"))
-    for name in ("transistor_gain_db", "model_gain_db") + tuple(f"{kind}_stage{stage}_db" for stage in (1, 2, 3) for kind in ("transistor", "model")):
-        if name not in found or not math.isfinite(found[name]):
-            raise bench.BenchError(f"the compare deck printed no {name}")
-        print(f"{name} = {found[name]:.3f}")
-    print(f"code_used = {CODE}")
-    print(f"gain_error_db = {abs(found['model_gain_db'] - found['transistor_gain_db']):.3f}")
+    # cards for the model's own runs
+    cards = model_cards(stages)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise bench.BenchError("SIGNOFF_CORNER is not set: run this bench through signoff")
+    (bench.folder() / "stage_cards.spice").write_text(
+        f"* Orceq stage model cards at corner {corner}, generated by benches/model.py\n{cards}\n")
+
+    # compare at three capacitor codes and three k codes
+    for code in (0, calibrated, TOP_CODE):
+        bench.run(compare_deck(supply, code, cards), f"compare_code{code}")
+        names, columns = read_wrdata(bench.folder() / f"compare_code{code}.dat")
+        columns = dict(zip(names, columns))
+        for kcode in K_POINTS:
+            transistor, model, phase = compare(columns[names[0]], columns, kcode)
+            point = f"point_code{code}_k{kcode}"
+            print(f"{point}_transistor_gain_db = {transistor:.3f}")
+            print(f"{point}_model_gain_db = {model:.3f}")
+            print(f"{point}_gain_error_db = {abs(model - transistor):.3f}")
+            print(f"{point}_phase_error_deg = {phase:.2f}")
+            print(f"gain_error_db = {abs(model - transistor):.3f}")
+            print(f"phase_error_deg = {phase:.2f}")
     return 0
 
 

@@ -3,15 +3,18 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// One shunt branch of weight w: RT/w with its substrate capacitance at the middle, the top
-// node's own load, the enabled parts through their switches' on-resistance, and the off parts
+// One shunt branch of weight w: RT/w in three equal parts with half its substrate capacitance
+// at each inner node, the top
+// node's own load (hold switches and wiring, the same in every weight), the enabled parts through their switches' on-resistance, and the off parts
 // in series with their switches' junctions. Both bottom nodes keep a floor conductance, so
 // that a branch with no part on one side still has a DC solution.
-`define BRANCH(t, mid, top, bon, boff, w, enable) \
-    I(t, mid) <+ V(t, mid) * 2 * (w) / rt; \
-    I(mid, top) <+ V(mid, top) * 2 * (w) / rt; \
-    I(mid, vcm) <+ (w) * cpt * ddt(V(mid, vcm)); \
-    I(top, vcm) <+ ((w) * ctop + ctop0) * ddt(V(top, vcm)); \
+`define BRANCH(t, near, far, top, bon, boff, w, enable) \
+    I(t, near) <+ V(t, near) * 3 * (w) / rt; \
+    I(near, far) <+ V(near, far) * 3 * (w) / rt; \
+    I(far, top) <+ V(far, top) * 3 * (w) / rt; \
+    I(near, vcm) <+ (w) * cpt / 2 * ddt(V(near, vcm)); \
+    I(far, vcm) <+ (w) * cpt / 2 * ddt(V(far, vcm)); \
+    I(top, vcm) <+ ctop * ddt(V(top, vcm)); \
     I(top, bon) <+ (enable) * (w) * con * ddt(V(top, bon)); \
     I(bon, vcm) <+ V(bon, vcm) * ((enable) * (w) * con / tsw + gfloor) + (enable) * (w) * con * cjr * ddt(V(bon, vcm)); \
     I(top, boff) <+ (w) * (cfull - (enable) * con) * ddt(V(top, boff)); \
@@ -21,8 +24,8 @@ module orceq_stage(inp, inn, outp, outn, vcm);
     inout inp, inn, outp, outn, vcm;
     electrical inp, inn, outp, outn, vcm;
     electrical sump, sumn, tp, tn, pole1, pole2;
-    electrical mid1p, top1p, on1p, off1p, mid2p, top2p, on2p, off2p, mid4p, top4p, on4p, off4p;
-    electrical mid1n, top1n, on1n, off1n, mid2n, top2n, on2n, off2n, mid4n, top4n, on4n, off4n;
+    electrical near1p, far1p, top1p, on1p, off1p, near2p, far2p, top2p, on2p, off2p, near4p, far4p, top4p, on4p, off4p;
+    electrical near1n, far1n, top1n, on1n, off1n, near2n, far2n, top2n, on2n, off2n, near4n, far4n, top4n, on4n, off4n;
 
     // codes of this instance
     (*type="instance"*) parameter integer code = 16 from [0:31];
@@ -45,7 +48,6 @@ module orceq_stage(inp, inn, outp, outn, vcm);
     parameter real cjr = 0.1 from [0:inf);
     parameter real rleak = 0 from [0:inf);
     parameter real ctop = 0 from [0:inf);
-    parameter real ctop0 = 0 from [0:inf);
     parameter real gfloor = 1e-12 from (0:inf);
 
     // amplifier
@@ -83,12 +85,12 @@ module orceq_stage(inp, inn, outp, outn, vcm);
         I(tn, vcm) <+ ct * ddt(V(tn, vcm));
 
         // shunt branches, enabled or not by the k code
-        `BRANCH(tp, mid1p, top1p, on1p, off1p, 1, enable1)
-        `BRANCH(tp, mid2p, top2p, on2p, off2p, 2, enable2)
-        `BRANCH(tp, mid4p, top4p, on4p, off4p, 4, enable4)
-        `BRANCH(tn, mid1n, top1n, on1n, off1n, 1, enable1)
-        `BRANCH(tn, mid2n, top2n, on2n, off2n, 2, enable2)
-        `BRANCH(tn, mid4n, top4n, on4n, off4n, 4, enable4)
+        `BRANCH(tp, near1p, far1p, top1p, on1p, off1p, 1, enable1)
+        `BRANCH(tp, near2p, far2p, top2p, on2p, off2p, 2, enable2)
+        `BRANCH(tp, near4p, far4p, top4p, on4p, off4p, 4, enable4)
+        `BRANCH(tn, near1n, far1n, top1n, on1n, off1n, 1, enable1)
+        `BRANCH(tn, near2n, far2n, top2n, on2n, off2n, 2, enable2)
+        `BRANCH(tn, near4n, far4n, top4n, on4n, off4n, 4, enable4)
 
         // lead capacitors
         I(outp, sump) <+ cf * ddt(V(outp, sump));

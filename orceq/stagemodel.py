@@ -80,44 +80,75 @@ def two_pole(gain_low, gain_high, freq_high):
     return {"a0": a0, "gbw": a0 * freq_high / math.tan(first), "fp2": freq_high / math.tan(second)}
 
 
-def branch_impedance(freq, resistance, capacitance, substrate, node):
-    """RT in series with C, RT's substrate capacitance lumped at its middle, and a capacitance across the pair."""
-    s = 2j * np.pi * np.asarray(freq, dtype=float)
-    half = resistance / 2
-    return 1 / (s * node + 1 / (half + 1 / (s * substrate + 1 / (half + 1 / (s * capacitance)))))
+BANK_KEYS = ("rt", "cpt", "cfix", "cstep", "tsw", "cjr", "rleak", "ctop")
+TOP_CODE = 31
 
 
-def unit_branch(freq, impedance, code):
-    """One unit branch's RT, C and substrate capacitance, and the T node's own capacitance.
+def branch_admittance(freq, values, weight, enable, code):
+    """Admittance at the T node of one shunt branch, as model/orceq_stage.va solves it.
 
-    The k code's n units have equal time constants, so together they act as RT/n, n*C and n*Cp.
-    The disabled branches and the wiring load the T node as one capacitance.
+    RT/weight is three equal parts with half its substrate capacitance at each inner node. The enabled parts are one
+    capacitance through the switches' on-resistance (tsw / C), and the off parts one
+    capacitance in series with their switches' junctions (cjr * C) and leakage (rleak * C).
+    The top node's own load (ctop) does not scale with the weight, which keeps the fit unique:
+    a load in proportion to the weight could trade against the junctions of the off parts.
     """
-    if not isinstance(code, int) or not 1 <= code <= 7:
-        raise ModelError(f"k code {code} has no branch to read")
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    on = enable * weight * (values["cfix"] + values["cstep"] * code)
+    off = weight * (values["cfix"] + TOP_CODE * values["cstep"]) - on
+    top = (s * values["ctop"]
+           + series(s * on, on / values["tsw"] + s * on * values["cjr"])
+           + series(s * off, off * values["rleak"] + s * off * values["cjr"]))
+    conductance = 3 * weight / values["rt"]
+    substrate = s * weight * values["cpt"] / 2
+    inner = substrate + series(conductance, top)
+    outer = substrate + series(conductance, inner)
+    return series(conductance, outer)
+
+
+def series(first, second):
+    """Admittance of two admittances in series, zero when either is."""
+    total = first + second
+    return np.where(total == 0, 0, first * second / np.where(total == 0, 1, total))
+
+
+def fit_bank(freq, curves, guess):
+    """One set of unit values of a stage's shunt branches through every curve at once.
+
+    curves maps (weight, enable, code) to the admittance of that branch over freq. Each value
+    is fitted in log space on the relative error, so none can change sign, and within a decade
+    of its start, since the leakage can otherwise trade against the switch resistance. Returns the values
+    and the worst relative error of the fit.
+    """
     freq = np.asarray(freq, dtype=float)
-    impedance = np.asarray(impedance, dtype=complex)
-    if freq.size < 4 or freq.shape != impedance.shape or not np.all(np.isfinite(impedance)):
-        raise ModelError("the branch needs finite impedances at four frequencies or more")
+    if freq.size < 8 or len(curves) < 3:
+        raise ModelError("the bank fit needs three curves or more over eight frequencies or more")
+    for key, admittance in curves.items():
+        admittance = np.asarray(admittance, dtype=complex)
+        if admittance.shape != freq.shape or not np.all(np.isfinite(admittance)) or not np.all(admittance.imag > 0):
+            raise ModelError(f"branch {key} has no finite capacitive admittance at every frequency")
+    missing = set(BANK_KEYS) - set(guess)
+    if missing:
+        raise ModelError(f"no starting value for {sorted(missing)}")
 
-    # start from a series RC at the lowest frequency
-    low = int(np.argmin(freq))
-    if not impedance[low].real > 0 or not impedance[low].imag < 0:
-        raise ModelError(f"impedance {impedance[low]:.4g} at {freq[low]:g} Hz is no series RC")
-    start = np.log([impedance[low].real, -1 / (2 * np.pi * freq[low] * impedance[low].imag), 1e-14, 1e-15])
-
-    # fit relative error over the band
+    # relative error of every curve
     def error(logs):
-        fit = branch_impedance(freq, *np.exp(logs))
-        relative = (fit - impedance) / np.abs(impedance)
-        return np.concatenate([relative.real, relative.imag])
+        values = dict(zip(BANK_KEYS, np.exp(logs)))
+        parts = []
+        for (weight, enable, code), admittance in curves.items():
+            relative = branch_admittance(freq, values, weight, enable, code) / admittance - 1
+            parts += [relative.real, relative.imag]
+        return np.concatenate(parts)
+
+    # keep every value within a decade of its start, the leakage and junctions within four
+    start = np.log([guess[key] for key in BANK_KEYS])
+    span = np.log([1e4 if key in ("rleak", "cjr") else 10 for key in BANK_KEYS])
     with np.errstate(all="ignore"):
-        found = least_squares(error, start, method="lm")
-        worst = np.max(np.abs(error(found.x)))
-    if not worst <= 0.02:
-        raise ModelError(f"the branch fits no RT, C, Cp and Ct within 2% (worst {worst:.3f})")
-    resistance, capacitance, substrate, node = np.exp(found.x)
-    return float(resistance * code), float(capacitance / code), float(substrate / code), float(node)
+        found = least_squares(error, start, bounds=(start - span, start + span), method="trf", max_nfev=4000)
+        worst = float(np.max(np.abs(error(found.x))))
+    if not math.isfinite(worst):
+        raise ModelError("the bank fit did not converge")
+    return dict(zip(BANK_KEYS, (float(value) for value in np.exp(found.x)))), worst
 
 
 def capacitance(admittance, freq):

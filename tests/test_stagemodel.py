@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from orceq.stagemodel import (ModelError, branch_impedance, capacitance, instance_parameters, resistance,
-                              spice_number, two_pole, unit_branch)
+from orceq.stagemodel import (ModelError, branch_admittance, capacitance, fit_bank, instance_parameters, resistance,
+                              spice_number, two_pole)
 
 
 def amplifier(a0, gbw, fp2, freq):
@@ -39,29 +39,48 @@ def test_two_pole_rejects_gain_above_dc():
         two_pole(10 + 0j, 20 - 5j, 200e6)
 
 
-# Shunt branch
+# Shunt branches
 
-def test_unit_branch_known_answer():
-    freq = np.logspace(np.log10(2e6), np.log10(1.5e8), 20)
-    # three units of 6 kOhm, 1 pF, 40 fF substrate each, 30 fF on the T node
-    impedance = branch_impedance(freq, 2e3, 3e-12, 120e-15, 30e-15)
-    rt, c, cpt, ct = unit_branch(freq, impedance, 3)
-    print("fitted", rt, c, cpt, ct)
-    assert rt == pytest.approx(6e3, rel=0.01)
-    assert c == pytest.approx(1e-12, rel=0.01)
-    assert cpt == pytest.approx(40e-15, rel=0.05)
-    assert ct == pytest.approx(30e-15, rel=0.05)
+BANK = {"rt": 2e3, "cpt": 40e-15, "cfix": 0.72e-12, "cstep": 0.75e-12 / 31, "tsw": 25e-12, "cjr": 0.12,
+        "rleak": 2e5, "ctop": 5e-15}
 
 
-def test_unit_branch_rejects_code_zero_and_short_data():
-    freq = np.array([1e6, 1e7, 1e8, 2e8])
-    impedance = branch_impedance(freq, 1e3, 1e-12, 1e-14, 1e-15)
+def bank_curves(values, freq):
+    return {(weight, enable, code): branch_admittance(freq, values, weight, enable, code)
+            for weight in (1, 2, 4) for enable, code in ((1, 0), (1, 31), (0, 0))}
+
+
+def test_branch_admittance_known_answer():
+    values = dict(BANK, cpt=0, tsw=1e-18, cjr=0, rleak=0, ctop=0)
+    freq = np.array([1e6, 1e8])
+    # two units at code 16 are RT/2 in series with 2*(0.72 + 16*0.75/31) pF
+    c = 2 * (0.72e-12 + 16 * 0.75e-12 / 31)
+    expected = 1 / (1e3 + 1 / (2j * np.pi * freq * c))
+    assert branch_admittance(freq, values, 2, 1, 16) == pytest.approx(expected, rel=1e-6)
+    # a disabled branch with no junction carries nothing
+    assert np.all(np.abs(branch_admittance(freq, values, 4, 0, 16)) < 1e-12)
+
+
+def test_fit_bank_known_answer():
+    freq = np.logspace(5, 9, 41)
+    guess = {key: value * (1.6 if index % 2 else 0.7) for index, (key, value) in enumerate(BANK.items())}
+    found, worst = fit_bank(freq, bank_curves(BANK, freq), guess)
+    print("fitted", found, worst)
+    assert worst < 1e-4
+    for key in ("rt", "cfix", "cstep", "tsw", "cjr", "ctop", "cpt"):
+        assert found[key] == pytest.approx(BANK[key], rel=0.01), key
+    assert found["rleak"] == pytest.approx(BANK["rleak"], rel=0.05)
+
+
+def test_fit_bank_rejects_garbled_curves():
+    freq = np.logspace(5, 9, 41)
+    curves = bank_curves(BANK, freq)
     with pytest.raises(ModelError):
-        unit_branch(freq, impedance, 0)
+        fit_bank(freq, {key: np.conj(value) for key, value in curves.items()}, BANK)
     with pytest.raises(ModelError):
-        unit_branch(freq[:2], impedance[:2], 1)
+        fit_bank(freq[:4], {key: value[:4] for key, value in curves.items()}, BANK)
     with pytest.raises(ModelError):
-        unit_branch(freq, np.conj(impedance), 1)
+        fit_bank(freq, curves, {key: value for key, value in BANK.items() if key != "tsw"})
 
 
 # Passives
