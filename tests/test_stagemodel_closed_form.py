@@ -13,7 +13,7 @@ RI, RA, RB = 4e3, 3e3, 1e3
 RT = 2e3
 CFIX, CSTEP = 0.72e-12, 0.75e-12 / 31
 CARD = (f".model stage orceq_stage ri={RI} ra={RA} rb={RB} rt={RT} cfix={CFIX} cstep={CSTEP} "
-        "cf=0 cs=0 ct=0 cpt=0 ctop=0 ctop0=0 cjr=0 rleak=0 tsw=1e-15 "
+        "cf=0 cs=0 ct=0 cpt=0 ctop=0 cjr=0 rleak=0 tsw=1e-15 "
         "a0=1e6 gbw=1e18 fp2=0 cin=0 rout=10")
 INSTANCES = {"a": (16, 2), "b": (0, 7), "c": (31, 5), "d": (9, 0)}
 FREQS = {"dc": 10, "below": 30e6, "above": 100e6, "high": 1e12}
