@@ -34,7 +34,7 @@ The bench writes the three cards to stage_cards.spice in its run folder. It then
 
 ## Results
 
-All figures are from the schematic surroundings with the extracted op-amp and CMFB of stages 2 and 3. The tt and slow runs are `signoff sim signoff/orceq.toml model --corner tt` and `--corner slow` at commit 24816f8, and the fast run is `--corner fast` at commit 250978b (the same model and comparison, with the fit error no longer stopping the bench). The calibrated codes are 12 at tt, 4 at slow and 21 at fast.
+All figures are from the schematic surroundings with the extracted op-amp and CMFB of stages 2 and 3. The tt and slow runs are `signoff sim signoff/orceq.toml model --corner tt` and `--corner slow` at commit bce511b (24816f8 before the rebase on main, and tt again at bebeb03 with the same figures). The fast run is `--corner fast` at commit bebeb03 (250978b before the rebase), which has the same model and comparison and no longer stops on the fit error. The calibrated codes are 12 at tt, 4 at slow and 21 at fast.
 
 | Corner | Code | k | Transistors | Model | Gain error | Phase error |
 |---|---|---|---|---|---|---|
