@@ -24,6 +24,7 @@ module cal_sar (
     } phase_t;
 
     logic       search_clear_n;
+    logic       result_clear_n;
     logic [5:0] wait_count;
     logic       searching;
     phase_t     phase;
@@ -33,10 +34,17 @@ module cal_sar (
     logic       next_trial;
     logic       finish;
 
-    // Clear the sequencer
-    // The clear is taken from the pins alone. Gating it by cal_done would feed a
-    // register back into its own clear and give a runt when pd races that edge.
-    assign search_clear_n = rst_n & ~pd;
+    // Derive the clears
+    // The sequencer clear is taken from the pins alone. Gating it by cal_done would
+    // feed a register back into its own clear and give a runt when pd races that edge.
+    // Both clears are made in always_comb, which runs once at time zero after every
+    // always_ff has started, so a clear held low from time zero still clears the
+    // registers in simulation. A continuous assignment there gives no edge, and the
+    // outputs stay unknown until the first clock, which pd holds off.
+    always_comb begin
+        search_clear_n = rst_n & ~pd;
+        result_clear_n = rst_n;
+    end
 
     // Decode sequencer steps
     assign start      = ~cal_done & ~searching & (wait_count == WAIT_CLOCKS - 6'd1);
@@ -94,8 +102,8 @@ module cal_sar (
     // Flag the finished search
     // pd stops a search through the sequencer only, so cal_done rises on the last
     // edge or not at all, and only rst_n clears it.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge result_clear_n) begin
+        if (!result_clear_n)
             cal_done <= 1'b0;
         else if (finish)
             cal_done <= 1'b1;
@@ -104,8 +112,8 @@ module cal_sar (
     // Update the code
     // Only rst_n clears the code asynchronously. pd leaves it alone, so a pd edge
     // at the last bit can never leave a partly cleared code marked as finished.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge result_clear_n) begin
+        if (!result_clear_n)
             code <= '0;
         else if (start)
             code <= 5'b10000;
