@@ -5,7 +5,7 @@
 module cal_sar_tb;
 
     localparam realtime PERIOD = 8000.0;
-    localparam realtime GATE_DELAY = 20.0;
+    localparam realtime GATE_SETTLE = 1000.0;   // clock gate's three cells, 0.26 ns at slow
     localparam realtime COMPARE_RESET_DELAY = 200.0;
     localparam real C_UNIT = 0.028;         // code step against the fixed capacitor
     localparam real TARGET = 1.3;           // code 0 at +30 %, near code 31 at -30 %
@@ -27,13 +27,14 @@ module cal_sar_tb;
     localparam realtime SETTLE = 0.5;
     localparam realtime COMPARE_DELAY = 600.0;
     localparam realtime CHARGE_TOLERANCE = 0.5;
-    localparam realtime EARLY_WINDOW = 50.0;
-    localparam realtime LATE_WINDOW = 50.0;
+    localparam realtime EARLY_WINDOW = 300.0;
+    localparam realtime LATE_WINDOW = 300.0;
 `endif
 
     logic       clk_source = 1'b0;
+    logic       clk_pin;
     logic       clk;
-    logic       rst_n;
+    logic       rst_n = 1'b0;
     logic       pd = 1'b1;
     logic       cmp = 1'b0;
     logic [4:0] code;
@@ -43,7 +44,6 @@ module cal_sar_tb;
     logic       cmp_clk;
 
     logic       gate_enabled = 1'b1;
-    logic       reset_seen = 1'b0;
     logic       hold_check = 1'b0;
     logic       charged = 1'b0;
     logic [4:0] trial_code;
@@ -51,9 +51,14 @@ module cal_sar_tb;
     realtime    edge_time = 0.0;
     realtime    charge_start = 0.0;
     realtime    pd_rise_time = 0.0;
+    realtime    pin_rise_time = 0.0;
     realtime    stop_time = 0.0;
     realtime    done_time = 0.0;
     int         edges = 0;
+    int         lag = 0;
+    logic       lag_found = 1'b0;
+    int         early_starts = 0;
+    int         late_starts = 0;
     int         failures = 0;
     int         unknown_outputs = 0;
     int         runs = 0;
@@ -71,17 +76,29 @@ module cal_sar_tb;
         .cmp_clk(cmp_clk)
     );
 
-`ifdef SDF_FILE
-    // Annotate the cell delays of a gate-level netlist
-    initial $sdf_annotate(`SDF_FILE, dut);
+    // Clock gate from the kit's cell models
+    // gate_enabled low holds the NOR2's inputs low, so the clock runs through pd
+    // and after cal_done.
+    clock_gate pin_gate (
+        .clk(clk_pin),
+        .pd(pd & gate_enabled),
+        .cal_done(cal_done & gate_enabled),
+        .sar_clk(clk)
+    );
 
+    // Annotate the cell delays
+    initial $sdf_annotate(`GATE_SDF, pin_gate);
+`ifdef SDF_FILE
+    initial $sdf_annotate(`SDF_FILE, dut);
 `endif
-    // Clock source and gate
-    // The macro's NAND2 inverts the clock, and a pd rise while the source is high
-    // gives the logic one extra rising edge, which the bench keeps.
+
+    // Drive the clock pin
+    // The pin runs in antiphase to clk_source, so the tasks that step on
+    // clk_source rising act mid-cycle of the logic.
     always #(PERIOD / 2.0) clk_source = ~clk_source;
 
-    assign #(GATE_DELAY) clk = ~(clk_source & (~gate_enabled | ~(pd | cal_done)));
+    assign clk_pin = ~clk_source;
+
 
     // Replica capacitance
     function automatic real capacitance(input real code_value);
@@ -131,6 +148,8 @@ module cal_sar_tb;
     always @(posedge clk or negedge rst_n or posedge pd) begin
         if (rst_n !== 1'b1 || (pd && cal_done !== 1'b1)) begin
             edges = 0;
+            lag = 0;
+            lag_found = 1'b0;
         end else if (clk && cal_done !== 1'b1) begin
             edges = edges + 1;
             edge_time = $realtime;
@@ -142,40 +161,54 @@ module cal_sar_tb;
     // Note each stop of a search
     always @(posedge pd or negedge rst_n) stop_time = $realtime;
 
+    // Check the gate's cells carry delays
+    // The pin reaches the logic through the NAND2 and inverter in 71 ps at fast.
+    always @(posedge clk_pin) pin_rise_time = $realtime;
+
+    always @(posedge clk) begin
+        if ($realtime - pin_rise_time < 40.0)
+            fail("logic clock follows the pin without cell delays");
+    end
+
     // Check the clock stays stopped behind the gate
     always @(posedge clk) begin
         if (gate_enabled && rst_n === 1'b1 &&
-            ((pd && $realtime - pd_rise_time > 2.0 * GATE_DELAY) ||
-             (cal_done === 1'b1 && $realtime - done_time > 2.0 * GATE_DELAY)))
+            ((pd && $realtime - pd_rise_time > GATE_SETTLE) ||
+             (cal_done === 1'b1 && $realtime - done_time > GATE_SETTLE)))
             fail("logic clock edge behind a closed gate");
     end
 
     // Check outputs for unknowns and idle replica
-    // Sample a settling time after each event. In RTL that is half a picosecond,
-    // since every stimulus sits on whole picoseconds.
+    // Sample a settling time after each event and on every clk_source edge, so an
+    // output that stays unknown from time zero is seen too. In RTL the settling
+    // time is half a picosecond, since every stimulus sits on whole picoseconds.
     always @(code or cal_done or rep_rst or rep_chg or cmp_clk or pd or rst_n or posedge clk or
-             posedge clk_source) begin
+             clk_source) begin
         #(SETTLE);
-        if (reset_seen) begin
-            if ((^{code, cal_done, rep_rst, rep_chg, cmp_clk}) === 1'bx) begin
-                unknown_outputs++;
-                if (unknown_outputs <= 10)
-                    $display("  UNKNOWN at %0.3f ns: code %b cal_done %b rep_rst %b rep_chg %b cmp_clk %b",
-                             $realtime / 1000.0, code, cal_done, rep_rst, rep_chg, cmp_clk);
-            end
-            if ($realtime - stop_time >= SETTLE &&
-                (rst_n !== 1'b1 || pd || cal_done === 1'b1 || edges <= WAIT_EDGES) &&
-                !(rep_rst === 1'b1 && rep_chg === 1'b0 && cmp_clk === 1'b0))
-                fail($sformatf("replica not idle (edge %0d, pd %b, cal_done %b, rst %b chg %b strobe %b)",
-                               edges, pd, cal_done, rep_rst, rep_chg, cmp_clk));
-            if (rst_n === 1'b0 && (code !== 5'd0 || cal_done !== 1'b0))
-                fail("code or cal_done not cleared in reset");
+        if ((^{code, cal_done, rep_rst, rep_chg, cmp_clk}) === 1'bx) begin
+            unknown_outputs++;
+            if (unknown_outputs <= 10)
+                $display("  UNKNOWN at %0.3f ns: code %b cal_done %b rep_rst %b rep_chg %b cmp_clk %b",
+                         $realtime / 1000.0, code, cal_done, rep_rst, rep_chg, cmp_clk);
         end
+        if ($realtime - stop_time >= SETTLE &&
+            (rst_n !== 1'b1 || pd || cal_done === 1'b1 || edges - lag <= WAIT_EDGES) &&
+            !(rep_rst === 1'b1 && rep_chg === 1'b0 && cmp_clk === 1'b0))
+            fail($sformatf("replica not idle (edge %0d, pd %b, cal_done %b, rst %b chg %b strobe %b)",
+                           edges - lag, pd, cal_done, rep_rst, rep_chg, cmp_clk));
+        if (rst_n === 1'b0 && (code !== 5'd0 || cal_done !== 1'b0))
+            fail("code or cal_done not cleared in reset");
     end
 
     // Check the finished code holds
+    // The cal_done edge arms the check in the nonblocking region, after the
+    // checker below has seen that edge, and only rst_n disarms it.
+    always @(posedge cal_done) hold_check <= 1'b1;
+
+    always @(negedge rst_n) hold_check = 1'b0;
+
     always @(code or cal_done) begin
-        if (hold_check)
+        if (hold_check && rst_n === 1'b1)
             fail($sformatf("code or cal_done moved after the search finished (code %0d, cal_done %b)",
                            code, cal_done));
     end
@@ -184,8 +217,8 @@ module cal_sar_tb;
     always @(posedge cal_done) begin
         done_time = $realtime;
         #(SETTLE);
-        if (edges != DONE_EDGE && done_time - pd_rise_time > 2.0 * GATE_DELAY + SETTLE)
-            fail($sformatf("cal_done rose on edge %0d, not %0d", edges, DONE_EDGE));
+        if (edges - lag != DONE_EDGE && done_time - pd_rise_time > GATE_SETTLE + SETTLE)
+            fail($sformatf("cal_done rose on edge %0d, not %0d", edges - lag, DONE_EDGE));
 `ifdef SDF_FILE
         if (done_time - edge_time < 100.0)
             fail("cal_done follows its clock edge without cell delays");
@@ -204,8 +237,23 @@ module cal_sar_tb;
         if (stop_time < charge_start - SETTLE) begin
             if (rep_rst !== 1'b0 || cmp_clk !== 1'b0)
                 fail("charge overlaps replica reset or strobe");
-            if (edges < WAIT_EDGES + 1 || edges > DONE_EDGE - 3 || (edges - WAIT_EDGES - 1) % 4 != 0)
-                fail($sformatf("charge starts on edge %0d", edges));
+
+            // Take the first charge's clock as the start of the search
+            // A release while the pin is high gives the gate an edge that the logic
+            // may take after its clear or not, so 40 and 41 clocks are both accepted.
+            if (!lag_found) begin
+                lag = edges - WAIT_EDGES - 1;
+                lag_found = 1'b1;
+                if (lag == 0)
+                    early_starts++;
+                else if (lag == 1)
+                    late_starts++;
+                else
+                    fail($sformatf("search starts %0d clocks after the release", edges - 1));
+            end
+            if (edges - lag < WAIT_EDGES + 1 || edges - lag > DONE_EDGE - 3 ||
+                (edges - lag - WAIT_EDGES - 1) % 4 != 0)
+                fail($sformatf("charge starts on edge %0d", edges - lag));
         end
         trial_code = code;
     end
@@ -227,8 +275,9 @@ module cal_sar_tb;
         strobe_start = $realtime;
         #(SETTLE);
         if (stop_time < strobe_start - SETTLE &&
-            (edges < WAIT_EDGES + 2 || edges > DONE_EDGE - 2 || (edges - WAIT_EDGES - 2) % 4 != 0))
-            fail($sformatf("strobe starts on edge %0d", edges));
+            (edges - lag < WAIT_EDGES + 2 || edges - lag > DONE_EDGE - 2 ||
+             (edges - lag - WAIT_EDGES - 2) % 4 != 0))
+            fail($sformatf("strobe starts on edge %0d", edges - lag));
         #(COMPARE_DELAY - SETTLE);
         if (cmp_clk === 1'b1 && stop_time < strobe_start - SETTLE) begin
             if (!charged || rep_rst !== 1'b0 || rep_chg !== 1'b0 || code !== trial_code) begin
@@ -274,12 +323,12 @@ module cal_sar_tb;
     task automatic wait_for_edge(input int count);
         int cycles;
         cycles = 0;
-        while (edges < count && cycles < RUN_LIMIT) begin
-            @(negedge clk_source);
-            #(GATE_DELAY + 5.0);
+        while (edges - lag < count && cycles < 2 * RUN_LIMIT) begin
+            @(posedge clk or negedge clk_source);
+            #1;
             cycles++;
         end
-        if (edges != count)
+        if (edges - lag != count)
             fail($sformatf("logic never reached edge %0d", count));
     endtask
 
@@ -310,16 +359,23 @@ module cal_sar_tb;
     endfunction
 
     // Reset from the power-up state
-    // rst_n falls with pd high, cmp unknown and the clock stopped, so only the
-    // asynchronous clears can make the outputs known.
+    // rst_n is low and pd high from time zero, with cmp unknown and the clock
+    // stopped, so only the asynchronous clears can make the outputs known. Both
+    // pins take their levels in their declarations, which gives the logic no
+    // event, as the d_cosim bridges give none at time zero.
     task automatic run_reset_unknowns();
         $display("case reset_unknowns");
         gate_enabled = 1'b1;
         cmp = 1'bx;
-        pd = 1'b1;
-        #100;
-        reset_seen = 1'b1;
-        rst_n = 1'b0;
+
+        // Sample the outputs a settling time after time zero
+        #(SETTLE);
+        if ((^{code, cal_done, rep_rst, rep_chg, cmp_clk}) === 1'bx) begin
+            unknown_outputs++;
+            $display("  UNKNOWN after time zero: code %b cal_done %b rep_rst %b rep_chg %b cmp_clk %b",
+                     code, cal_done, rep_rst, rep_chg, cmp_clk);
+        end
+
         repeat (5) @(posedge clk_source);
         gate_enabled = 1'b0;
         repeat (5) @(posedge clk_source);
@@ -430,10 +486,10 @@ module cal_sar_tb;
                         wait_for_edge(event_edge);
                         #(edge_time + offsets[o] - $realtime);
                         pd = 1'b1;
-                        #(2.0 * GATE_DELAY);
+                        #(widths[w] / 2.0);
                         if (cal_done !== 1'b0)
                             fail($sformatf("cal_done set by pd at edge %0d", event_edge));
-                        #(widths[w] - 2.0 * GATE_DELAY);
+                        #(widths[w] / 2.0);
                         wait_clear_of_edge();
                         pd = 1'b0;
                         wait_for_done("pd_mid_search");
@@ -549,8 +605,6 @@ module cal_sar_tb;
             restart(-0.05 + 0.2 * gate, 700.0);
             wait_for_done("pd_after_done");
             check_code("pd_after_done");
-            @(posedge clk_source);
-            hold_check = 1'b1;
             for (int p = 0; p < 4; p++) begin
                 #(offsets[p]);
                 pd = 1'b1;
@@ -560,10 +614,38 @@ module cal_sar_tb;
                 repeat (20) @(posedge clk_source);
             end
             repeat (100) @(posedge clk_source);
-            hold_check = 1'b0;
             check_code("pd_after_done");
         end
         $display("  gate on and off, failures so far %0d", failures);
+    endtask
+
+    // pd released across the clock-high phase
+    // rst_n is released under pd, and pd falls in steps of 44 ps from 200 ps before
+    // the pin rises to 200 ps after it falls.
+    task automatic run_pd_release_sweep();
+        realtime offset;
+        int early_before;
+        int late_before;
+        $display("case pd_release_sweep");
+        gate_enabled = 1'b1;
+        early_before = early_starts;
+        late_before = late_starts;
+        for (int step = 0; step <= 100; step++) begin
+            offset = -200.0 + 44.0 * step;
+            rst_n = 1'b0;
+            pd = 1'b1;
+            repeat (3) @(posedge clk_source);
+            spread = -0.29 + 0.0058 * step;
+            rst_n = 1'b1;
+            runs++;
+            repeat (3) @(posedge clk_source);
+            #(PERIOD / 2.0 + offset);
+            pd = 1'b0;
+            wait_for_done("pd_release_sweep");
+            check_code($sformatf("pd_release_sweep %0.0f ps from the pin edge", offset));
+        end
+        $display("  %0d searches started 40 clocks after the release, %0d after 41, failures so far %0d",
+                 early_starts - early_before, late_starts - late_before, failures);
     endtask
 
     // rst_n during and after a search
@@ -613,10 +695,12 @@ module cal_sar_tb;
         run_pd_mid_search();
         run_pd_last_bit();
         run_pd_edge_sweep();
+        run_pd_release_sweep();
         run_pd_after_done();
         run_reset_restart();
 
         $display("runs = %0d", runs);
+        $display("starts_after_41_clocks = %0d", late_starts);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

@@ -18,28 +18,60 @@ finished() {
     }
 }
 
-# Run the RTL bench
-echo "logic: RTL bench"
-iverilog -g2012 -o "$work/rtl.vvp" "$root/rtl/cal_sar.sv" "$root/rtl/cal_sar_tb.sv"
-vvp -n "$work/rtl.vvp" | tee "$work/rtl.log"
-finished "$work/rtl.log"
-
-# Build the netlist with the stock flow
-echo "logic: stock flow for the gate-level netlist"
-FLOW_WORK=$work/flow bash "$root/flow/run.sh" netlist
-
 # Drop the conditions Icarus cannot read
 # Icarus rejects ifnone on edge paths and COND in SDF, so each arc keeps its
 # unconditional delay.
 sed -e 's/^\s*ifnone\s*$//' "$cells/sg13g2_stdcell.v" > "$work/cells.v"
 
+# Write the clock gate's delays at one library
+# The kit's cell models carry zero delays in their specify blocks, so the gate's
+# three cells take theirs from OpenSTA at the library's corner.
+gate_delays() {
+    STA_LIBERTY=$platform/lib/$1 GATE_NETLIST=$root/rtl/clock_gate.v SDF_OUT=$work/gate_$2.sdf \
+        sta -no_init -exit "$root/flow/gate_sdf.tcl" > "$work/gate_sdf_$2.log" 2>&1 || {
+        tail -20 "$work/gate_sdf_$2.log"
+        echo "logic: no clock gate delays written at $2"
+        exit 1
+    }
+    grep -q 'INSTANCE gate)' "$work/gate_$2.sdf" || { echo "logic: clock gate delays incomplete at $2"; exit 1; }
+}
+
+# Refuse a run whose delays were not all read
+# The header's voltage and temperature have no typical value, which is harmless.
+annotated() {
+    if grep 'SDF ERROR' "$1" | grep -qv 'Chosen value not defined'; then
+        echo "logic: delays not annotated in $1"
+        exit 1
+    fi
+}
+
+# Run the RTL bench with the gate at typical delays
+echo "logic: RTL bench, clock gate at typical cell delays"
+gate_delays sg13g2_stdcell_typ_1p20V_25C.lib typ
+iverilog -g2012 -gspecify -ginterconnect -DGATE_SDF="\"$work/gate_typ.sdf\"" -o "$work/rtl.vvp" \
+    "$work/cells.v" "$cells/sg13g2_udp.v" "$root/rtl/clock_gate.v" "$root/rtl/cal_sar.sv" "$root/rtl/cal_sar_tb.sv" \
+    > "$work/compile_rtl.log" 2>&1 || {
+    grep -v 'Timing checks are not supported' "$work/compile_rtl.log"
+    echo "logic: RTL bench did not compile"
+    exit 1
+}
+vvp -n "$work/rtl.vvp" | grep -v '^SDF WARNING: .*TIMINGCHECK not supported' | tee "$work/rtl.log"
+finished "$work/rtl.log"
+annotated "$work/rtl.log"
+
+# Build the netlist with the stock flow
+echo "logic: stock flow for the gate-level netlist"
+FLOW_WORK=$work/flow bash "$root/flow/run.sh" netlist
+
 # Run the gate-level bench at each corner
 for corner in slow fast; do
     case $corner in
-        slow) liberty=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
-        fast) liberty=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+        slow) library=sg13g2_stdcell_slow_1p08V_125C.lib ;;
+        fast) library=sg13g2_stdcell_fast_1p32V_m40C.lib ;;
     esac
+    liberty=$platform/lib/$library
     echo "logic: gate-level bench with $corner cell delays"
+    gate_delays $library $corner
     STA_LIBERTY=$liberty STA_RESULTS=$results SDF_OUT=$work/$corner.raw.sdf \
         openroad -no_init -exit "$root/flow/sdf.tcl" > "$work/sdf_$corner.log" 2>&1 || {
         tail -20 "$work/sdf_$corner.log"
@@ -47,8 +79,9 @@ for corner in slow fast; do
         exit 1
     }
     sed '/(COND/{N;d}' "$work/$corner.raw.sdf" > "$work/$corner.sdf"
-    iverilog -g2012 -gspecify -ginterconnect -DSDF_FILE="\"$work/$corner.sdf\"" -o "$work/gate_$corner.vvp" \
-        "$work/cells.v" "$cells/sg13g2_udp.v" "$results/6_final.v" "$root/rtl/cal_sar_tb.sv" \
+    iverilog -g2012 -gspecify -ginterconnect -DSDF_FILE="\"$work/$corner.sdf\"" \
+        -DGATE_SDF="\"$work/gate_$corner.sdf\"" -o "$work/gate_$corner.vvp" \
+        "$work/cells.v" "$cells/sg13g2_udp.v" "$root/rtl/clock_gate.v" "$results/6_final.v" "$root/rtl/cal_sar_tb.sv" \
         > "$work/compile_$corner.log" 2>&1 || {
         grep -v 'Timing checks are not supported' "$work/compile_$corner.log"
         echo "logic: gate-level bench did not compile at $corner"
@@ -56,11 +89,5 @@ for corner in slow fast; do
     }
     vvp -n "$work/gate_$corner.vvp" | grep -v '^SDF WARNING: .*TIMINGCHECK not supported' | tee "$work/gate_$corner.log"
     finished "$work/gate_$corner.log"
-
-    # Refuse a run whose delays were not all read
-    # The header's voltage and temperature have no typical value, which is harmless.
-    if grep 'SDF ERROR' "$work/gate_$corner.log" | grep -qv 'Chosen value not defined'; then
-        echo "logic: delays not annotated at $corner"
-        exit 1
-    fi
+    annotated "$work/gate_$corner.log"
 done
