@@ -32,7 +32,7 @@ These come from `signoff sim signoff/orceq.toml logic --out build/sim_logic` and
 | Gate level, slow | 1,382 | 0 | 0 | 9 (3 of 101) |
 | Gate level, fast | 1,382 | 0 | 0 | 5 (2 of 101) |
 
-The flow routed with no violation. With the 5% derate, setup slack is 2.836 ns at slow and 3.316 ns at fast, and hold slack 0.437 and 0.183 ns. The worst setup path is now cal_done against its output delay (arrival 0.864 ns after the logic clock at slow).
+The flow routed with no violation. With the 5% derate, setup slack is 2.836 ns at slow and 3.316 ns at fast, and hold slack 0.437 and 0.183 ns. The worst setup path at both corners is now cal_done against its own output delay (arrival 0.864 ns after the logic clock at slow).
 
 ## Constraints
 
