@@ -24,7 +24,7 @@ Every case with a pd pulse runs once through the gate and once with the gate hel
 
 ## Figures
 
-These come from `signoff sim signoff/orceq.toml logic --out build/sim_logic` and `signoff sim signoff/orceq.toml flow --out build/sim_flow` at commit 9b995a6.
+These come from `signoff sim signoff/orceq.toml logic --out build/sim_logic` and `signoff sim signoff/orceq.toml flow --out build/sim_flow` at commit b719daf. The calibration deck of the whole macro runs this RTL through d_cosim, and `signoff sim signoff/orceq.toml trim --corner tt --samples 0` at the same commit still calibrates to code 12 on the schematic.
 
 | Run | Searches | Failures | Unknown outputs | Starts after 41 clocks (in the release sweep) |
 |---|---|---|---|---|
