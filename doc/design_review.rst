@@ -50,7 +50,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R8
      - A buffer on clk toggles in power-down and draws 1.3 to 3.8 µA at fast.
      - blocks power-down current
-     - A kit NAND2 is the first cell on clk, disabled in power-down and after calibration; bridges drive at the corner's vdd.
+     - A kit NAND2 is the first cell on clk, enabled through a NOR2 of pd and cal_done and followed by an inverter, so the clock stops in power-down and after calibration; bridges drive at the corner's vdd.
      - power bench at fast
    * - R9, R16
      - vcm of 0.62·vdd, and the first generator's 0.697 V at slow, leave the input pair's tail about 0.1 V.
@@ -145,13 +145,13 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R32
      - The logic bench models the clock gate as a bare NAND.
      - logic rows pass on a gate the macro does not have
-     - Not built yet.
-     - signoff/pending (logic_clock_gate)
+     - The bench builds the calibrator's gate (NOR2, NAND2, inverter) from the kit's cell models with SDF delays, accepts a start 40 or 41 clocks after a release, and sweeps pd release in 101 steps across the clock-high phase. Both clears are made in always_comb, so every output is known under pd from time zero (main's RTL gave 11 unknown outputs on the new bench). cal_done has its own output delay for the gate's enable path. 0 failures and 0 unknown outputs in RTL and at slow and fast gate level, flow 0 violations (logic and flow benches, `signoff sim` at commit b719daf).
+     - logic and flow benches
    * - R33
      - The model agreement is read only where the model was fitted, and the model takes no code.
      - model_agreement passes by construction
-     - Not built yet.
-     - signoff/pending (model_every_code)
+     - The model takes the capacitor code and k code as instance parameters, with each weight's bank as drawn. One set of unit values per stage and corner is fitted to every weight at codes 0 and 31 and disabled. The bench prints the gain error at 62.5 MHz and the phase error from 1 MHz at codes 0, calibrated and 31 by k codes 0, 2 and 7: 0.351 dB and 1.59° worst (model bench, `signoff sim` at commits bce511b and bebeb03, extracted op-amp and CMFB). A closed-form pytest fails on a model with C doubled.
+     - model bench; tests/test_stagemodel_closed_form.py
    * - R34
      - Parts not built or not listed: the model's long eye and code sweep, a follower loop bench, reset under pd on transistors, rows for the op-amp and comparator benches.
      - parts of the plan not built
