@@ -72,3 +72,13 @@ done
 echo "flow: $electrical slew, load and fanout violations"
 
 echo "violations = $((route + antenna + drc + electrical))"
+
+# Report the logic's leakage estimate
+# The stock flow's report_power reads Liberty leakage at the kit's slow and fast
+# library corners, so this is an estimate for the datasheet and no row judges it.
+report=$work/reports/ihp-sg13g2/cal_sar/base/6_finish.rpt
+for corner in slow fast; do
+    leakage=$(awk -v corner="$corner" '$1 == "Corner:" { here = ($2 == corner) } here && $1 == "Total" { print $4; exit }' "$report")
+    [ -n "$leakage" ] || { echo "flow: no leakage for $corner in $report"; exit 1; }
+    awk -v corner="$corner" -v watts="$leakage" 'BEGIN { printf "leakage_%s_nw = %.2f\n", corner, watts * 1e9 }'
+done

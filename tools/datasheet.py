@@ -103,11 +103,12 @@ def read_values(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="tools/datasheet.py", description="Write the datasheet's table of rows from a signoff run.")
+    parser = argparse.ArgumentParser(prog="tools/datasheet.py", description="Write the table of rows in the datasheet and README from a signoff run.")
     parser.add_argument("values", type=Path, help="spec/values.csv of a signoff run")
     parser.add_argument("--commit", required=True, help="commit that the run was made at")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "orceq.toml")
-    parser.add_argument("--datasheet", type=Path, default=ROOT / "doc" / "datasheet.md")
+    parser.add_argument("--into", type=Path, nargs="+", default=[ROOT / "doc" / "datasheet.md", ROOT / "README.md"],
+                        help="documents that hold the generated table")
     args = parser.parse_args(argv)
     if not re.fullmatch(r"[0-9a-f]{7,40}", args.commit):
         parser.error("--commit takes a commit hash")
@@ -119,13 +120,14 @@ def main(argv=None):
              f"edit the generator, not the table -->\n"
              f"Figures from `signoff run signoff/orceq.toml` in the CI run at commit {args.commit}.\n\n{text}\n{END}")
 
-    # Replace the block in the datasheet
-    sheet = args.datasheet.read_text()
+    # Replace the block in each document
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
-    if len(pattern.findall(sheet)) != 1:
-        raise SystemExit(f"{args.datasheet}: expected one generated table")
-    args.datasheet.write_text(pattern.sub(lambda _: block, sheet))
-    print(f"wrote {text.count(chr(10)) - 1} rows into {args.datasheet}")
+    for document in args.into:
+        sheet = document.read_text()
+        if len(pattern.findall(sheet)) != 1:
+            raise SystemExit(f"{document}: expected one generated table")
+        document.write_text(pattern.sub(lambda _: block, sheet))
+        print(f"wrote {text.count(chr(10)) - 1} rows into {document}")
     return 0
 
 
