@@ -89,13 +89,18 @@ def main(argv=None):
     parser.add_argument("--symbols", type=int, required=True)
     parser.add_argument("--start", type=float, required=True, help="time of the first symbol edge in s")
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--seed", type=lambda text: int(text, 0), default=SEED, help="LFSR seed, non-zero (default 0x5A3C)")
     args = parser.parse_args(argv)
 
     # generate and check the levels
     if args.symbols < 1:
         print("symbol count must be positive", file=sys.stderr)
         return 1
-    levels = symbols(args.symbols)
+    try:
+        levels = symbols(args.symbols, args.seed)
+    except ValueError as error:
+        print(error, file=sys.stderr)
+        return 1
     missing = sorted(set(LEVELS) - set(levels))
     if missing:
         print(f"levels {missing} do not appear in {args.symbols} symbols", file=sys.stderr)

@@ -50,6 +50,21 @@ def test_cli_writes_source_and_symbols(tmp_path, run_module):
     assert ".subckt pam5_source p n c" in (tmp_path / "pam5_source.spice").read_text()
 
 
+def test_cli_seed_gives_another_sequence(tmp_path, run_module):
+    result = run_module("pam5", "--symbols", 40, "--start", 0, "--seed", "0x1D2B", "--out", tmp_path)
+    assert result.returncode == 0, result.stderr
+    written = [int(line) for line in (tmp_path / "pam5_symbols.txt").read_text().split()]
+    assert written == pam5.symbols(40, seed=0x1D2B)
+    assert written != pam5.symbols(40)
+
+
+@pytest.mark.parametrize("seed", ["0", "0x8000", "seed"])
+def test_cli_refuses_a_bad_seed(tmp_path, run_module, seed):
+    result = run_module("pam5", "--symbols", 40, "--start", 0, "--seed", seed, "--out", tmp_path)
+    assert result.returncode != 0
+    assert not (tmp_path / "pam5_symbols.txt").exists()
+
+
 def test_cli_fails_without_five_levels(tmp_path, run_module):
     result = run_module("pam5", "--symbols", 3, "--start", 0, "--out", tmp_path)
     assert result.returncode != 0
