@@ -5,7 +5,7 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv logic model layout layout-plot test signoff eye sim crossings clean
+.PHONY: all venv logic model layout layout-plot test signoff eye sim crossings model-cards model-eye model-sweep clean
 
 all: venv logic model layout
 
@@ -69,6 +69,23 @@ crossings: all
 	    > build/crossings/$$name.log 2>&1 || echo "crossing $$name: signoff sim exited non-zero"; \
 	  grep -v '^Not a sign-off' build/crossings/$$name.log; \
 	done
+
+# Stage model runs outside CI: the cards of each corner from the model bench, then the long eye
+# and the full code sweep on them, into build/model.
+MODEL_CORNERS := tt slow fast
+model-cards: all
+	@mkdir -p build/model
+	@for corner in $(MODEL_CORNERS); do \
+	  echo "model bench at $$corner"; rm -rf build/model/$$corner; \
+	  signoff sim signoff/orceq.toml model --corner $$corner --out build/model/$$corner > build/model/$$corner.log 2>&1 \
+	    || { cat build/model/$$corner.log; echo "model bench at $$corner failed"; exit 1; }; \
+	done
+
+model-eye: model-cards
+	PYTHONPATH=. $(PY) benches/model_eye.py --corner $(MODEL_CORNERS)
+
+model-sweep: model-cards
+	PYTHONPATH=. $(PY) benches/model_sweep.py --corner $(MODEL_CORNERS)
 
 clean:
 	rm -rf build

@@ -111,22 +111,52 @@ def calibration_plot(folder, output):
     figure.savefig(output, dpi=80)
 
 
-def eye_plot(folder, start, skip, count, latency, output):
+def eye_plot(folder, start, skip, count, latency, output, title=None):
     """Output folded at the symbol rate over the measured symbols."""
     time, value = read_waveform(folder / "eye.dat")
     value = -value
     first = start + (skip + latency) * PERIOD
     figure, axes = plt.subplots(figsize=(6, 3.6))
     grid = np.linspace(0, 2 * PERIOD, 100)
+    # Fade each trace with the count, so a long eye still shows its density.
+    alpha = min(0.15, 30 / count)
     for index in range(count - 1):
         window = first + index * PERIOD + grid
-        axes.plot(grid * 1e9, np.interp(window, time, value) * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
+        axes.plot(grid * 1e9, np.interp(window, time, value) * 1e3, color="tab:blue", alpha=alpha, linewidth=0.8)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("differential output, inverted (mV)")
-    axes.set_title(f"{count} PAM5 symbols after 100 m of CAT5", fontsize=9)
+    axes.set_title(title or f"{count} PAM5 symbols after 100 m of CAT5", fontsize=9)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
+
+
+def sweep_plot(rows, calibrated, targets, output):
+    """Model wp1 against capacitor code at k code 7, and k against k code at the calibrated code."""
+    figure, axes = plt.subplots(2, 3, figsize=(9, 5.4))
+    for stage in (1, 2, 3):
+        top, bottom = axes[0, stage - 1], axes[1, stage - 1]
+        for corner, code in calibrated.items():
+            mine = [row for row in rows if row["corner"] == corner and row["stage"] == stage]
+            pole = sorted((row["code"], float(row["wp1_mhz"])) for row in mine if row["k_code"] == 7)
+            line, = top.plot(*zip(*pole), label=corner)
+            top.plot(code, dict(pole)[code], "o", color=line.get_color())
+            boost = sorted((row["k_code"], float(row["k"])) for row in mine if row["code"] == code)
+            bottom.plot(*zip(*boost), "o-", color=line.get_color(), label=f"{corner}, code {code}")
+        target = sorted((row["k_code"], float(row["k_target"])) for row in rows if row["stage"] == stage and row["corner"] == next(iter(calibrated)) and row["code"] == 0)
+        bottom.plot(*zip(*target), "k--", linewidth=0.8, label="target")
+        top.axhline(targets[stage - 1] / 1e6, color="k", linestyle="--", linewidth=0.8)
+        top.set_title(f"stage {stage}", fontsize=9)
+        top.set_xlabel("capacitor code")
+        bottom.set_xlabel("k code")
+        for axis in (top, bottom):
+            axis.grid(True, alpha=0.3)
+    axes[0, 0].set_ylabel("wp1 at k code 7 (MHz)")
+    axes[1, 0].set_ylabel("k at the calibrated code")
+    axes[0, 0].legend(fontsize=7)
+    axes[1, 0].legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
 
 
 def main(argv=None):
