@@ -30,8 +30,10 @@ K_CODES = range(8)
 # the specification's starting k of each stage, for the table
 START_K = (1.8, 2.0, 3.5)
 
-# sweep about each stage's wp1
-SPAN = 30
+# Sweep from a hundredth of each stage's wp1, because the zero of the top k code at code 31
+# sits near a tenth of it and the fit needs the flat gain below.
+BELOW = 100
+ABOVE = 30
 POINTS_PER_DECADE = 20
 
 # Make the amplifier ideal and drop Cf and the summing-node load, so the response is the T network
@@ -62,7 +64,7 @@ def network_card(cards, stage, declared):
 
 
 def sweep_deck(card, stage):
-    low, high = TARGETS[stage - 1] / SPAN, TARGETS[stage - 1] * SPAN
+    low, high = TARGETS[stage - 1] / BELOW, TARGETS[stage - 1] * ABOVE
     lines = ["Orceq model stage across its codes", ".option num_threads=1", card, "",
              "* input about the common mode", "vcm vcm 0 0.6", "vip ip vcm dc 0 ac 0.5", "vin in vcm dc 0 ac -0.5", ""]
     lines.append("* one instance for each capacitor code and k code")
@@ -123,7 +125,10 @@ def corner_sweep(corner, runs, out, commit, declared, k_target):
         target = TARGETS[stage - 1]
         for code in CODES:
             for k in K_CODES:
-                wp1, k_read, error, other = wp1_and_k(freq, response[code, k], target, k)
+                try:
+                    wp1, k_read, error, other = wp1_and_k(freq, response[code, k], target, k)
+                except ValueError as failure:
+                    raise bench.BenchError(f"{corner} stage {stage} code {code} k code {k}: {failure}") from None
                 if error > FIT_ERROR:
                     raise bench.BenchError(f"{corner} stage {stage} code {code} k code {k}: the shelf fits within {100 * error:.1f}% only")
                 rows.append({
