@@ -120,3 +120,8 @@ Run one bench at one corner while you work:
 The crossings of the specification's ranges (slow and hot, fast and cold, fast at low supply, passives against process) are a make target outside CI, and their figures are recorded in doc/notes/crossings.md:
 
     make crossings
+
+The stage model's long PRBS eye and its sweep of every capacitor and k code in each stage are make targets outside CI too, recorded in doc/notes/model_runs.md:
+
+    make model-eye
+    make model-sweep
