@@ -16,32 +16,30 @@ The deck has the eye bench's source, 50 Ohm source and termination, cable (bench
 | Corner | Code | Model, 2,000 symbols | Model, eye bench symbols | Transistors, eye bench | Run time |
 |---|---|---|---|---|---|
 | tt | 12 | 43.1% | 57.6% | 59.0% | 4 s and 1 s |
-| slow | 4 | 39.9% | 54.9% | 56.5% | 4 s and 1 s |
-| fast | | not run | not run | 59.7% | |
+| slow | 4 | 39.9% | 54.9% | 56.5% | 5 s and 1 s |
+| fast | 21 | 44.5% | 58.3% | 59.7% | 6 s and 1 s |
 
-The model figures come from benches/model_eye.py at commit 3e0b792 (`--corner tt slow`, the body of `make model-eye`). The transistor figures are the eye bench of the `signoff run signoff/orceq.toml --only spec` at commit 99feea4 (extracted op-amp and CMFB). On the same 200 symbols the model reads 1.4 and 1.6 points below the transistors.
+The model figures come from `make model-eye` at commit da32aba, which took 7.2 minutes, nearly all of it the three model benches. The transistor figures are the eye bench of the `signoff run signoff/orceq.toml --only spec` at commit 99feea4 (extracted op-amp and CMFB). On the same 200 symbols the model reads 1.4 to 1.6 points below the transistors at every corner.
 
 The long eye is lower because a longer sequence holds worse symbol patterns. Measured on the first 200, 500, 1,000 and 2,000 symbols of the tt record, the model eye is 59.7%, 51.3%, 43.8% and 43.1%.
-
-The fast corner was not run, because the model bench stopped there ("stage 2: the branches fit one set of unit values only within 0.289"), so `make model-eye` and `make model-sweep` exit non-zero at fast.
 
 ## Code sweep
 
 For each corner and stage, one ngspice deck holds 256 instances of the stage, one for each capacitor code 0 to 31 and k code 0 to 7, and runs one .ac from a hundredth of the stage's wp1 target to 30 times it. The deck copies the stage's card with the amplifier made ideal (a0, gbw, fp2, cin, cs and cf replaced), because the op-amp pole pairs with wp1 in stages 2 and 3 and would move a read of it. The response is then the T network alone.
 
-orceq/shelf.py fits the response with a DC gain and up to three series R-C branches seen through Ra||Rb, adding one at a time until the fit is within 0.2%. The slowest branch is the enabled one, so its pole is wp1 and 1 plus its share is k. The faster ones carry the disabled branches and the parasitics of RT. At k code 0 no wp1 is read and k is 1. The worst misfit over both corners is 0.035%. The targets are wp1 of 4, 90 and 120 MHz and k = 1 + n·(Ra||Rb)/RT from the equalizer netlist (1.35, 1.5 and 1.36 at k code 1 up to 3.45, 4.5 and 3.52 at k code 7). The specification's starting k of 1.8, 2 and 3.5 lie at k codes 2, 2 and 7.
+orceq/shelf.py fits the response with a DC gain and up to three series R-C branches seen through Ra||Rb, adding one at a time until the fit is within 0.2%. The slowest branch is the enabled one, so its pole is wp1 and 1 plus its share is k. The faster ones carry the disabled branches and the parasitics of RT. At k code 0 no wp1 is read and k is 1. The worst misfit over the three corners is 0.042%. The targets are wp1 of 4, 90 and 120 MHz and k = 1 + n·(Ra||Rb)/RT from the equalizer netlist (1.35, 1.5 and 1.36 at k code 1 up to 3.45, 4.5 and 3.52 at k code 7). The specification's starting k of 1.8, 2 and 3.5 lie at k codes 2, 2 and 7.
 
-| Figure | Stage | tt, code 12 | slow, code 4 |
-|---|---|---|---|
-| wp1 error at the calibrated code, k codes 1 to 7 | 1 | −1.21 to −1.08% | +0.09 to +0.23% |
-| | 2 | −1.09 to −0.85% | +0.72 to +1.00% |
-| | 3 | −1.59 to −1.11% | 0.00 to +0.54% |
-| Worst k error at the calibrated code | 1 / 2 / 3 | −0.09 / +0.08 / +0.17% | −1.00 / −0.33 / −0.23% |
-| wp1 at code 0 and 31, k code 7 | 1 | 5.45 to 2.76 MHz | 4.51 to 2.29 MHz |
-| | 2 | 123.1 to 62.1 MHz | 102.4 to 51.6 MHz |
-| | 3 | 163.0 to 82.8 MHz | 135.6 to 68.8 MHz |
+| Figure | Stage | tt, code 12 | slow, code 4 | fast, code 21 |
+|---|---|---|---|---|
+| wp1 error at the calibrated code, k codes 1 to 7 | 1 | −1.21 to −1.08% | +0.09 to +0.23% | −0.32 to −0.19% |
+| | 2 | −1.09 to −0.85% | +0.72 to +1.00% | −0.22 to −0.01% |
+| | 3 | −1.59 to −1.11% | 0.00 to +0.54% | −0.54 to −0.13% |
+| Worst k error at the calibrated code | 1 / 2 / 3 | −0.09 / +0.08 / +0.17% | −1.00 / −0.33 / −0.23% | +0.23 / +0.16 / +0.29% |
+| wp1 at code 0 and 31, k code 7 | 1 | 5.45 to 2.76 MHz | 4.51 to 2.29 MHz | 6.64 to 3.35 MHz |
+| | 2 | 123.1 to 62.1 MHz | 102.4 to 51.6 MHz | 149.5 to 75.6 MHz |
+| | 3 | 163.0 to 82.8 MHz | 135.6 to 68.8 MHz | 197.8 to 100.8 MHz |
 
-These come from benches/model_sweep.py at commit 3e0b792 (`--corner tt slow`), 3 minutes for both corners, of which about 9 s a corner is ngspice and the rest the fits. The trim bench reads −1.1 / −1.0 / −1.2% at tt and +1.1 / +1.3 / +1.1% at slow on transistors (datasheet), so the model's wp1 after calibration is within 0.4 points of them at tt and 1.1 points at slow. From code 31 to code 0 at k code 7, wp1 moves from 31% below to 36% above its target at tt, and from 43% below to 13 or 14% above it at slow.
+These come from `make model-sweep` at commit da32aba, which took 11.7 minutes: about 7 minutes of model benches, about 9 s of ngspice a corner and the rest the fits. The trim bench reads −1.1 / −1.0 / −1.2% at tt, +1.1 / +1.3 / +1.1% at slow and −0.4 / −0.2 / +0.3% at fast on transistors (datasheet), so the model's wp1 after calibration is within 0.4 points of them at tt, 1.1 at slow and 0.5 at fast. From code 31 to code 0 at k code 7, wp1 moves from 31% below to 36% above its target at tt, from 43% below to 13 or 14% above it at slow, and from 16% below to 65 or 66% above it at fast.
 
 ## k codes of the 100 m setting
 
