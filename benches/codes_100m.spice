@@ -3,8 +3,8 @@
 * k1 = 2, k2 = 7, k3 = 2
 vkhi khi 0 {vdd}
 vklo klo 0 0
-rk10 khi k1_0 1k
-rk11 klo k1_1 1k
+rk10 klo k1_0 1k
+rk11 khi k1_1 1k
 rk12 klo k1_2 1k
 rk20 khi k2_0 1k
 rk21 khi k2_1 1k

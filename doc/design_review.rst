@@ -155,8 +155,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R34
      - Parts not built or not listed: the model's long eye and code sweep, a follower loop bench, reset under pd on transistors, rows for the op-amp and comparator benches.
      - parts of the plan not built
-     - Follower loop bench (49.6° worst), reset_pd bench (code equal to a power-on calibration at every corner), op-amp rows (\|A\|·f ≥ 2.0 GHz, DC gain ≥ 30 dB, Cin ≤ 50 fF) and comparator offset row (≤ 2.0 mV). The model's long eye and code sweep are not built yet.
-     - follower, reset_pd, opamp_ol and comparator benches; signoff/pending (model_long_eye, model_code_sweep, opamp_input_capacitance at 59.0 fF on the extraction)
+     - Follower loop bench (49.6° worst), reset_pd bench (code equal to a power-on calibration at every corner), op-amp rows (\|A\|·f ≥ 2.0 GHz, DC gain ≥ 30 dB, Cin ≤ 50 fF) and comparator offset row (≤ 2.0 mV). `make model-eye` runs a 2,000-symbol PRBS eye on the model at each corner with its own seed, and `make model-sweep` every capacitor code by every k code in each stage, printing wp1 and k against their targets (doc/notes/model_runs.md and the datasheet's model view).
+     - follower, reset_pd, opamp_ol and comparator benches; make model-eye and model-sweep; signoff/pending (opamp_input_capacitance at 59.0 fF on the extraction)
    * - R35
      - The closed-loop pole budget wt/(1+k) ≥ 2·wp1 was printed but never judged, and stage 3 met it by 0.8% at ss, 85 C.
      - the specification's stability condition unguarded

@@ -103,6 +103,8 @@ Run the main job, the equalized eye at the typical corner:
 
     make eye
 
+It prints the inner eye opening and draws the eye diagram into build/eye/eye.png, whose path it prints last.
+
 Pass the tests (this is what CI calls):
 
     make test

@@ -43,7 +43,7 @@ These come from `make model-sweep` at commit da32aba, which took 11.7 minutes: a
 
 ## k codes of the 100 m setting
 
-benches/codes_100m.spice ties k1_0 high and k1_1 and k1_2 low, which is k code 1 in stage 1, while its comment and the other benches (model, response, holdcm, follower) use 2, 7 and 2. The eye, linearity and power benches include that file, so their transistor runs are at k codes 1, 7 and 2. The model eye reads the file the same way, so its figures compare with the eye bench as it stands.
+benches/codes_100m.spice tied k1_0 high and k1_1 and k1_2 low, which is k code 1 in stage 1, while its comment, the datasheet and the other benches (model, response, holdcm, follower) use 2, 7 and 2. The eye, linearity and power benches include that file, so until it was corrected their transistor runs were at k codes 1, 7 and 2, and so was the first model eye above (its figures compare with the eye bench as it then stood). With the file corrected, `signoff sim signoff/orceq.toml eye --corner tt` reads 81.1% in place of 59.0%, and the power bench reads a wake-up of 200.9, 211.7 and 190.7 ns at tt, slow and fast (in place of 171.7, 184.5 and 161.6 ns), because stage 1's shelf of k − 1 now decays from a larger step. Held common mode moves from 26.0 to 23.9 mV at slow and from 74.8 to 68.5 mV at fast. These runs are on the working tree of commit 1497b29 with only that file changed, extracted op-amp and CMFB.
 
 ## Design failures met
 
