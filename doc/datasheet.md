@@ -159,7 +159,30 @@ Capacitor code through the power-on search at tt:
 
 ![Calibration search](plots/calibration.png)
 
-The plots are drawn by tools/plots.py from run folders, all with the extracted op-amp and CMFB: the k codes, the response and the calibration search from `signoff sim signoff/orceq.toml response --corner tt` at commit 6a89418, and the eye and the wake-up from the eye and power benches at tt of the CI run at commit c4cce32.
+The plots are drawn by tools/plots.py from run folders, all with the extracted op-amp and CMFB: the k codes, the response and the calibration search from `signoff sim signoff/orceq.toml response --corner tt` at commit 6a89418, and the eye and the wake-up from `signoff sim signoff/orceq.toml eye --corner tt` and `power --corner tt` on the circuit of commit f70fcce.
+
+## Model view
+
+The stage model (model/orceq_stage.va, compiled by OpenVAF) carries each stage's network, its three shunt branches as the banks draw them and a two-pole op-amp. Each instance takes the capacitor code and its stage's k code, and one card a stage serves every code. The model bench extracts the cards at each corner from block simulations and compares three model stages with the transistor equalizer at capacitor codes 0, the calibrated code and 31 by k codes 0, 2 and 7. The model_agreement row above judges the gain at 62.5 MHz at each of those nine points. The largest phase difference from 1 MHz to 62.5 MHz is 1.59° (model bench at commits bce511b and bebeb03). doc/notes/model.md describes the extraction.
+
+Two make targets run the model outside CI on those cards. Their figures are from the model, run at commit f70fcce (doc/notes/model_runs.md).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Calibrated capacitor code | 12 | 4 | 21 |
+| Inner eye, 2,000 PRBS symbols of their own seed (`make model-eye`) | 73.2% | 71.6% | 74.6% |
+| Inner eye, the eye bench's 200 symbols | 79.7% | 77.3% | 81.2% |
+| wp1 error at the calibrated code, k codes 1 to 7, stage 1 / 2 / 3 (`make model-sweep`) | −1.2 / −1.1 / −1.6% | +0.2 / +1.0 / +0.5% | −0.3 / −0.2 / −0.5% |
+| Worst k error against 1 + n·(Ra‖Rb)/RT, stage 1 / 2 / 3 | −0.09 / +0.08 / +0.17% | −1.00 / −0.33 / −0.23% | +0.23 / +0.16 / +0.29% |
+| wp1 of stage 2 at capacitor codes 0 and 31 | 123.1, 62.1 MHz | 102.4, 51.6 MHz | 149.5, 75.6 MHz |
+
+The transistor eye bench reads 81.1% at tt on the same 200 symbols (`signoff sim signoff/orceq.toml eye --corner tt` on the circuit of commit f70fcce, extracted op-amp and CMFB), 1.4 points above the model. The 2,000-symbol eye is lower than the 200-symbol one on the model as well, because the longer sequence holds worse symbol patterns.
+
+![Model eye at tt, 2,000 symbols](plots/model_eye.png)
+
+![Model code sweep: wp1 against capacitor code and k against k code](plots/model_sweep.png)
+
+The two model plots are drawn by benches/model_eye.py and benches/model_sweep.py (through tools/plots.py) in that run and copied from build/model.
 
 ## Layout
 

@@ -13,15 +13,17 @@ Each target exits non-zero when a model bench, an ngspice run or a measurement f
 
 The deck has the eye bench's source, 50 Ohm source and termination, cable (benches/cable.spice), 15 fF wire loads and 0.5 pF ADC load, with three model stages at the k codes of benches/codes_100m.spice and the capacitor code that the model bench calibrates (code_calibrated). The source sends 2,100 PRBS symbols from orceq/pam5.py with seed 0x1D2B (the eye bench uses 0x5A3C), starting at 100 ns. orceq/eye.py measures it with the eye bench's options (`--polarity -1 --skip 60 --latency 0 40`), with `--count 2000`. The transient uses the eye bench's 0.25 ns step. The same deck also runs the eye bench's own 300 symbols and measures them exactly as the eye bench does (200 symbols), so the model and transistor eyes can be compared on one sequence.
 
-| Corner | Code | Model, 2,000 symbols | Model, eye bench symbols | Transistors, eye bench | Run time |
-|---|---|---|---|---|---|
-| tt | 12 | 43.1% | 57.6% | 59.0% | 4 s and 1 s |
-| slow | 4 | 39.9% | 54.9% | 56.5% | 5 s and 1 s |
-| fast | 21 | 44.5% | 58.3% | 59.7% | 6 s and 1 s |
+| Corner | Code | Model, 2,000 symbols | Model, eye bench symbols | Transistors, eye bench |
+|---|---|---|---|---|
+| tt | 12 | 73.2% | 79.7% | 81.1% |
+| slow | 4 | 71.6% | 77.3% | |
+| fast | 21 | 74.6% | 81.2% | |
 
-The model figures come from `make model-eye` at commit da32aba, which took 7.2 minutes, nearly all of it the three model benches. The transistor figures are the eye bench of the `signoff run signoff/orceq.toml --only spec` at commit 99feea4 (extracted op-amp and CMFB). On the same 200 symbols the model reads 1.4 to 1.6 points below the transistors at every corner.
+The model figures come from `make model-eye model-sweep` at commit f70fcce, which took about 14 minutes for both targets, nearly all of it the three model benches (each model eye runs in 4 to 6 s). The transistor figure is `signoff sim signoff/orceq.toml eye --corner tt` on the same circuit and codes (extracted op-amp and CMFB), and the CI run gives the slow and fast transistor eyes (datasheet). On the same 200 symbols the model reads 1.4 points below the transistors at tt.
 
-The long eye is lower because a longer sequence holds worse symbol patterns. Measured on the first 200, 500, 1,000 and 2,000 symbols of the tt record, the model eye is 59.7%, 51.3%, 43.8% and 43.1%.
+A first run at commit da32aba (on a branch, before the k code tie below was corrected, so at k codes 1, 7 and 2) gave 43.1, 39.9 and 44.5% over 2,000 symbols and 57.6, 54.9 and 58.3% on the eye bench's symbols, 1.4 to 1.6 points below the transistor eye bench of that time.
+
+The long eye is lower because a longer sequence holds worse symbol patterns. Measured on the first 200, 500, 1,000 and 2,000 symbols of the tt record of the first run, the model eye was 59.7%, 51.3%, 43.8% and 43.1%.
 
 ## Code sweep
 
@@ -39,7 +41,7 @@ orceq/shelf.py fits the response with a DC gain and up to three series R-C branc
 | | 2 | 123.1 to 62.1 MHz | 102.4 to 51.6 MHz | 149.5 to 75.6 MHz |
 | | 3 | 163.0 to 82.8 MHz | 135.6 to 68.8 MHz | 197.8 to 100.8 MHz |
 
-These come from `make model-sweep` at commit da32aba, which took 11.7 minutes: about 7 minutes of model benches, about 9 s of ngspice a corner and the rest the fits. The trim bench reads −1.1 / −1.0 / −1.2% at tt, +1.1 / +1.3 / +1.1% at slow and −0.4 / −0.2 / +0.3% at fast on transistors (datasheet), so the model's wp1 after calibration is within 0.4 points of them at tt, 1.1 at slow and 0.5 at fast. From code 31 to code 0 at k code 7, wp1 moves from 31% below to 36% above its target at tt, from 43% below to 13 or 14% above it at slow, and from 16% below to 65 or 66% above it at fast.
+These come from `make model-sweep` at commit f70fcce (the first run at da32aba gave the same figures). The sweep takes about 9 s of ngspice a corner, and the fits and the model benches the rest. The trim bench reads −1.1 / −1.0 / −1.2% at tt, +1.1 / +1.3 / +1.1% at slow and −0.4 / −0.2 / +0.3% at fast on transistors (datasheet), so the model's wp1 after calibration is within 0.4 points of them at tt, 1.1 at slow and 0.5 at fast. From code 31 to code 0 at k code 7, wp1 moves from 31% below to 36% above its target at tt, from 43% below to 13 or 14% above it at slow, and from 16% below to 65 or 66% above it at fast.
 
 ## k codes of the 100 m setting
 
