@@ -10,7 +10,7 @@ from orceq import bench
 from orceq.datafile import DataError, read_wrdata
 from orceq.stageloop import LoopError, phase_margin
 
-K_CODES = (2, 7, 2)
+K_CODES = bench.codes_100m()
 CODE = 16
 ADC = "0.5p"
 
@@ -130,7 +130,7 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     except KeyError:
         raise bench.BenchError("SIGNOFF_NETLIST is not set: run this bench through signoff") from None
-    print("follower: loop opened at the feedback gate, equalizer at k codes 2, 7, 2 and code 16 on vcm", file=sys.stderr)
+    print(f"follower: loop opened at the feedback gate, equalizer at k codes {K_CODES} and code {CODE} on vcm", file=sys.stderr)
     found = bench.figures(bench.run(deck(supply, netlist), "follower"))
     for name in ("vcm_mv", "feedback_mv"):
         if name not in found:

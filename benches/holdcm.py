@@ -4,7 +4,7 @@ import sys
 
 from orceq import bench
 
-K_CODES = (2, 7, 2)
+K_CODES = bench.codes_100m()
 CODE = 16
 ADC = "0.5p"
 WIRE = "15f"

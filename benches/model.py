@@ -13,7 +13,7 @@ from orceq.datafile import read_wrdata
 from orceq.stagemodel import (TOP_CODE, ModelError, capacitance, fit_bank, instance_parameters, logical_lines,
                               resistance, spice_number, two_pole)
 
-K_CODES = (2, 7, 2)
+K_CODES = bench.codes_100m()
 K_POINTS = (0, 2, 7)
 FREQ = 62.5e6
 PHASE_FROM = 1e6
@@ -25,7 +25,6 @@ BRANCH_BAND = (1e6, 3e8)
 BRANCH_STATES = ((1, 0), (1, TOP_CODE), (0, 0))
 WIRE = "15f"
 ADC = "0.5p"
-MODEL = bench.ROOT / "build" / "orceq_stage.osdi"
 
 
 def probed_stage(text):
@@ -366,11 +365,7 @@ def compare(freq, columns, kcode):
 
 def main():
     supply = bench.vdd()
-    if not MODEL.exists():
-        raise bench.BenchError(f"{MODEL} is missing: run make model")
-    link = bench.folder() / "orceq_stage.osdi"
-    link.unlink(missing_ok=True)
-    link.symlink_to(MODEL)
+    bench.link_model(bench.folder())
 
     # calibrate as at power-on
     print("model: calibration transient", file=sys.stderr)

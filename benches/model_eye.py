@@ -1,21 +1,19 @@
 """Long PRBS eye on the stage model."""
 
 import argparse
-import os
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 from orceq import bench
-from orceq.modelruns import RunError, bench_folder, calibrated_code, k_codes, stage_cards
+from orceq.modelruns import RunError, bench_folder, calibrated_code, stage_cards
 from orceq.pam5 import PERIOD, source_text, symbols
 
 sys.path.insert(0, str(bench.ROOT / "tools"))
 import plots  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-MODEL = bench.ROOT / "build" / "orceq_stage.osdi"
 
 # long eye, its own seed (the eye bench uses the default 0x5A3C)
 SEED = 0x1D2B
@@ -102,14 +100,11 @@ def simulate(folder, source, stop, cards, code, k):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("eye.dat", "eye.log"):
         (folder / stale).unlink(missing_ok=True)
-    link = folder / "orceq_stage.osdi"
-    link.unlink(missing_ok=True)
-    link.symlink_to(MODEL)
+    bench.link_model(folder)
     deck = DECK.format(cable=bench.ROOT / "benches" / "cable.spice", source=source, cards=cards, code=code,
                        k1=k[0], k2=k[1], k3=k[2], step=STEP, stop=stop)
-    os.environ["SIGNOFF_DIR"] = str(folder)
     began = time.monotonic()
-    bench.run(deck, "eye", minutes=60)
+    bench.run(deck, "eye", minutes=60, place=folder)
     if not (folder / "eye.dat").exists():
         raise bench.BenchError(f"{folder}: ngspice wrote no eye.dat")
     return time.monotonic() - began
@@ -120,7 +115,7 @@ def corner_eye(corner, runs, out, commit):
     model_folder = bench_folder(runs / corner, corner)
     cards = stage_cards((model_folder / "stage_cards.spice").read_text(), corner)
     code = calibrated_code((model_folder / "command.log").read_text())
-    k = k_codes((bench.ROOT / "benches" / "codes_100m.spice").read_text())
+    k = bench.codes_100m()
     print(f"{corner}: cards from {model_folder}, capacitor code {code}, k codes {k[0]}, {k[1]}, {k[2]}", flush=True)
 
     # write the long source with its own seed
@@ -174,8 +169,6 @@ def main(argv=None):
                         help="folder that holds one signoff sim --out folder of the model bench per corner")
     parser.add_argument("--out", type=Path, default=bench.ROOT / "build" / "model")
     args = parser.parse_args(argv)
-    if not MODEL.exists():
-        raise bench.BenchError(f"{MODEL} is missing: run make model")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=bench.ROOT, capture_output=True, text=True).stdout.strip()
 
     results = {}

@@ -2,14 +2,12 @@
 
 import argparse
 import csv
-import os
 import re
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-import numpy as np
 
 from orceq import bench
 from orceq.datafile import read_wrdata
@@ -21,7 +19,6 @@ sys.path.insert(0, str(bench.ROOT / "tools"))
 import plots  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-MODEL = bench.ROOT / "build" / "orceq_stage.osdi"
 SOURCE = bench.ROOT / "model" / "orceq_stage.va"
 TARGETS = (4e6, 90e6, 120e6)
 CODES = range(32)
@@ -112,12 +109,9 @@ def corner_sweep(corner, runs, out, commit, declared, k_target):
         folder = out / f"sweep_{corner}" / f"stage{stage}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "stage.dat").unlink(missing_ok=True)
-        link = folder / "orceq_stage.osdi"
-        link.unlink(missing_ok=True)
-        link.symlink_to(MODEL)
-        os.environ["SIGNOFF_DIR"] = str(folder)
+        bench.link_model(folder)
         began = time.monotonic()
-        bench.run(sweep_deck(network_card(cards, stage, declared), stage), "sweep", minutes=20)
+        bench.run(sweep_deck(network_card(cards, stage, declared), stage), "sweep", minutes=20, place=folder)
         freq, response = read_sweep(folder / "stage.dat")
         seconds = time.monotonic() - began
 
@@ -187,8 +181,6 @@ def main(argv=None):
                         help="folder that holds one signoff sim --out folder of the model bench per corner")
     parser.add_argument("--out", type=Path, default=bench.ROOT / "build" / "model")
     args = parser.parse_args(argv)
-    if not MODEL.exists():
-        raise bench.BenchError(f"{MODEL} is missing: run make model")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=bench.ROOT, capture_output=True, text=True).stdout.strip() or "unknown"
     declared = model_parameters()
     k_target = k_targets()

@@ -9,8 +9,8 @@ from orceq.datafile import read_ratio
 from orceq.response import boost_db, ripple_db
 
 AC_CIRCUITS = ("equalizer", "stage", "kbank")
-CODES_100M = (2, 7, 2)
-TOP_CODES = (7, 7, 7)
+CODES_100M = bench.codes_100m()
+TOP_CODE = 7
 
 AC_DECK = """Orceq response at tied codes
 .option num_threads=1
@@ -57,16 +57,7 @@ let out = v(outp) - v(outn)
 let cable = v(bp) - v(bn)
 wrdata flat.dat source out
 wrdata cable.dat source cable
-{alters}
-ac dec 40 100k 2g
-let in1 = v(bp) - v(bn)
-let out1 = v(xeq.m1p) - v(xeq.m1n)
-let out2 = v(xeq.m2p) - v(xeq.m2n)
-let out3 = v(outp) - v(outn)
-wrdata stage1.dat in1 out1
-wrdata stage2.dat out1 out2
-wrdata stage3.dat out2 out3
-{every_code}.endc
+{stage_runs}.endc
 .end
 """
 
@@ -85,19 +76,20 @@ def k_alters(codes, supply):
                      for stage, code in enumerate(codes, start=1) for bit in range(3))
 
 
-def every_code_runs(supply):
-    """An .ac run at each k code below the top one, every stage at that code."""
+def stage_runs(supply):
+    """An .ac run at each k code, every stage at that code; the top code writes stageN.dat for the boost rows."""
     runs = []
-    for code in range(7):
+    for code in (TOP_CODE, *range(TOP_CODE)):
+        suffix = "" if code == TOP_CODE else f"_k{code}"
         runs.append(k_alters((code, code, code), supply) + f"""
 ac dec 40 100k 2g
 let in1 = v(bp) - v(bn)
 let out1 = v(xeq.m1p) - v(xeq.m1n)
 let out2 = v(xeq.m2p) - v(xeq.m2n)
 let out3 = v(outp) - v(outn)
-wrdata stage1_k{code}.dat in1 out1
-wrdata stage2_k{code}.dat out1 out2
-wrdata stage3_k{code}.dat out2 out3
+wrdata stage1{suffix}.dat in1 out1
+wrdata stage2{suffix}.dat out1 out2
+wrdata stage3{suffix}.dat out2 out3
 """)
     return "".join(runs)
 
@@ -113,8 +105,7 @@ def main():
     circuits = "\n".join(bench.circuit(name) for name in AC_CIRCUITS) + (bench.ROOT / "benches" / "cable.spice").read_text()
     ties = bench.tie_lines("tie", [f"code_{bit}" for bit in range(5)], code)
     text = AC_DECK.format(includes=bench.includes(), circuits=circuits, vdd=supply, ties=ties,
-                          k_sources=k_sources(CODES_100M).replace("{vdd}", str(supply)), alters=k_alters(TOP_CODES, supply),
-                          every_code=every_code_runs(supply))
+                          k_sources=k_sources(CODES_100M).replace("{vdd}", str(supply)), stage_runs=stage_runs(supply))
     bench.run(text, "response")
     print(f"code_used = {code}")
 
@@ -128,7 +119,7 @@ def main():
         print(f"stage{stage}_gain_62m5_db = {20 * np.log10(abs(np.interp(62.5e6, freq, np.abs(transfer)))):.3f}")
 
     # boost at every lower k code, for the datasheet
-    for code in range(7):
+    for code in range(TOP_CODE):
         for stage in (1, 2, 3):
             freq, transfer = read_ratio(place / f"stage{stage}_k{code}.dat")
             print(f"stage{stage}_k{code}_boost_db = {boost_db(freq, transfer):.3f}")

@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 ERROR = re.compile(r"(?im)^(error|.*\bfatal\b|.*timestep too small|.*singular matrix|.*no such vector|.*cannot be reused)")
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+K_TIE = re.compile(r"(?im)^r\w*\s+(khi|klo)\s+k([123])_([012])\b")
 
 
 class BenchError(RuntimeError):
@@ -38,9 +39,9 @@ def vdd():
         raise BenchError("SIGNOFF_VDD is not set to a number") from None
 
 
-def run(deck, name, minutes=30):
-    """Write the deck, run ngspice on it in the run folder, and return its output; raise on any error."""
-    place = folder()
+def run(deck, name, minutes=30, place=None):
+    """Write the deck, run ngspice on it in the run folder (or place), and return its output; raise on any error."""
+    place = folder() if place is None else Path(place)
     path = place / f"{name}.sp"
     path.write_text(deck)
     print(f"running ngspice on {path.name}", flush=True)
@@ -55,6 +56,35 @@ def run(deck, name, minutes=30):
     if found := ERROR.search(text):
         raise BenchError(f"{path.name}: {found[0].strip()}")
     return text
+
+
+def link_model(place):
+    """Link the compiled stage model into a run folder, for the decks' pre_osdi ./orceq_stage.osdi."""
+    model = ROOT / "build" / "orceq_stage.osdi"
+    if not model.exists():
+        raise BenchError(f"{model} is missing: run make model")
+    link = Path(place) / "orceq_stage.osdi"
+    link.unlink(missing_ok=True)
+    link.symlink_to(model)
+
+
+def tied_k_codes(text):
+    """The k code of each stage from a netlist that ties k1_0..k3_2 to khi or klo."""
+    bits = {}
+    for level, stage, bit in K_TIE.findall(text):
+        key = (int(stage), int(bit))
+        if key in bits:
+            raise BenchError(f"k{stage}_{bit} is tied twice")
+        bits[key] = level.lower() == "khi"
+    missing = [f"k{stage}_{bit}" for stage in (1, 2, 3) for bit in range(3) if (stage, bit) not in bits]
+    if missing:
+        raise BenchError(f"no tie for {', '.join(missing)}")
+    return tuple(sum(bits[(stage, bit)] << bit for bit in range(3)) for stage in (1, 2, 3))
+
+
+def codes_100m():
+    """The k codes of 100 m of CAT5, as benches/codes_100m.spice ties them for the deck benches."""
+    return tied_k_codes((ROOT / "benches" / "codes_100m.spice").read_text())
 
 
 def figures(text):

@@ -5,7 +5,6 @@ from pathlib import Path
 
 STAGES = (1, 2, 3)
 CARD = re.compile(r"(?im)^\.model\s+stage([123])\s+orceq_stage\b(.*)$")
-TIE = re.compile(r"(?im)^r\w*\s+(khi|klo)\s+k([123])_([012])\b")
 CODE = re.compile(r"(?m)^\s*code_calibrated\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -53,16 +52,3 @@ def bench_folder(out, corner):
         raise RunError(f"{len(found)} model run folders of corner {corner} with stage_cards.spice under {out}, one expected")
     return found[0]
 
-
-def k_codes(text):
-    """The k code of each stage from a netlist that ties k1_0..k3_2 to khi or klo."""
-    bits = {}
-    for level, stage, bit in TIE.findall(text):
-        key = (int(stage), int(bit))
-        if key in bits:
-            raise RunError(f"k{stage}_{bit} is tied twice")
-        bits[key] = level.lower() == "khi"
-    missing = [f"k{stage}_{bit}" for stage in STAGES for bit in range(3) if (stage, bit) not in bits]
-    if missing:
-        raise RunError(f"no tie for {', '.join(missing)}")
-    return tuple(sum(bits[(stage, bit)] << bit for bit in range(3)) for stage in STAGES)

@@ -45,19 +45,27 @@ annotated() {
     fi
 }
 
+# Compile and run the bench on one design with the gate's delays at one library
+# Arguments: run name, gate delay tag, design source, then extra compiler options.
+simulate() {
+    local name=$1 gate=$2 design=$3
+    shift 3
+    iverilog -g2012 -gspecify -ginterconnect -DGATE_SDF="\"$work/gate_$gate.sdf\"" "$@" -o "$work/$name.vvp" \
+        "$work/cells.v" "$cells/sg13g2_udp.v" "$root/rtl/clock_gate.v" "$design" "$root/rtl/cal_sar_tb.sv" \
+        > "$work/compile_$name.log" 2>&1 || {
+        grep -v 'Timing checks are not supported' "$work/compile_$name.log"
+        echo "logic: $name bench did not compile"
+        exit 1
+    }
+    vvp -n "$work/$name.vvp" | grep -v '^SDF WARNING: .*TIMINGCHECK not supported' | tee "$work/$name.log"
+    finished "$work/$name.log"
+    annotated "$work/$name.log"
+}
+
 # Run the RTL bench with the gate at typical delays
 echo "logic: RTL bench, clock gate at typical cell delays"
 gate_delays sg13g2_stdcell_typ_1p20V_25C.lib typ
-iverilog -g2012 -gspecify -ginterconnect -DGATE_SDF="\"$work/gate_typ.sdf\"" -o "$work/rtl.vvp" \
-    "$work/cells.v" "$cells/sg13g2_udp.v" "$root/rtl/clock_gate.v" "$root/rtl/cal_sar.sv" "$root/rtl/cal_sar_tb.sv" \
-    > "$work/compile_rtl.log" 2>&1 || {
-    grep -v 'Timing checks are not supported' "$work/compile_rtl.log"
-    echo "logic: RTL bench did not compile"
-    exit 1
-}
-vvp -n "$work/rtl.vvp" | grep -v '^SDF WARNING: .*TIMINGCHECK not supported' | tee "$work/rtl.log"
-finished "$work/rtl.log"
-annotated "$work/rtl.log"
+simulate rtl typ "$root/rtl/cal_sar.sv"
 
 # Build the netlist with the stock flow
 echo "logic: stock flow for the gate-level netlist"
@@ -79,15 +87,5 @@ for corner in slow fast; do
         exit 1
     }
     sed '/(COND/{N;d}' "$work/$corner.raw.sdf" > "$work/$corner.sdf"
-    iverilog -g2012 -gspecify -ginterconnect -DSDF_FILE="\"$work/$corner.sdf\"" \
-        -DGATE_SDF="\"$work/gate_$corner.sdf\"" -o "$work/gate_$corner.vvp" \
-        "$work/cells.v" "$cells/sg13g2_udp.v" "$root/rtl/clock_gate.v" "$results/6_final.v" "$root/rtl/cal_sar_tb.sv" \
-        > "$work/compile_$corner.log" 2>&1 || {
-        grep -v 'Timing checks are not supported' "$work/compile_$corner.log"
-        echo "logic: gate-level bench did not compile at $corner"
-        exit 1
-    }
-    vvp -n "$work/gate_$corner.vvp" | grep -v '^SDF WARNING: .*TIMINGCHECK not supported' | tee "$work/gate_$corner.log"
-    finished "$work/gate_$corner.log"
-    annotated "$work/gate_$corner.log"
+    simulate gate_$corner $corner "$results/6_final.v" -DSDF_FILE="\"$work/$corner.sdf\""
 done

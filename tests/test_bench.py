@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from orceq import bench
@@ -42,3 +44,39 @@ def test_run_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(bench.BenchError):
         bench.includes()
+
+
+TIES = """* codes
+rk10 klo k1_0 1k
+rk11 khi k1_1 1k
+rk12 klo k1_2 1k
+rk20 khi k2_0 1k
+rk21 khi k2_1 1k
+rk22 khi k2_2 1k
+rk30 khi k3_0 1k
+rk31 klo k3_1 1k
+rk32 khi k3_2 1k
+"""
+
+
+def test_tied_k_codes_read_lsb_first():
+    assert bench.tied_k_codes(TIES) == (2, 7, 5)
+
+
+def test_tied_k_codes_of_swapped_ties():
+    swapped = TIES.replace("klo", "kxx").replace("khi", "klo").replace("kxx", "khi")
+    assert bench.tied_k_codes(swapped) == (5, 0, 2)
+
+
+@pytest.mark.parametrize("text", [TIES.replace("rk21 khi k2_1 1k\n", ""), TIES + "rk99 khi k3_2 1k\n", ""])
+def test_tied_k_codes_refuse_missing_or_double_ties(text):
+    with pytest.raises(bench.BenchError):
+        bench.tied_k_codes(text)
+
+
+def test_codes_100m_are_those_the_file_names():
+    text = (bench.ROOT / "benches" / "codes_100m.spice").read_text()
+    named = re.search(r"k1 = (\d), k2 = (\d), k3 = (\d)", text)
+    assert named, "benches/codes_100m.spice names no k codes in its comment"
+    print("100 m codes", bench.codes_100m())
+    assert bench.codes_100m() == tuple(int(code) for code in named.groups())
