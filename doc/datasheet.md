@@ -46,7 +46,7 @@ The code is held through power-down, and only rst_n starts a new search. A pd pu
 | clk | 125 MHz, 8 ns period, 50% duty cycle. Used only by the calibration, and gated off inside the macro in power-down and after cal_done. |
 | rst_n | Asynchronous assertion clears the code and cal_done. The search starts 40 or 41 clocks after release with pd low, one clock more when the release falls close to a clock edge. |
 | pd | Asynchronous in both directions. pd during a search returns the logic to its wait, and the search restarts from the top bit 40 or 41 clocks after pd falls. pd after cal_done leaves the code as it is. |
-| cal_done | Rises about 60 clocks (480 ns) after the release, and stays high until rst_n is asserted. |
+| cal_done | Rises about 60 clocks (480 ns) after the release, and stays high until rst_n is asserted. The eye bench at tt reads cal_done at 780 ns for a release at 301 ns (CI run at commit 57cac65, extracted). |
 | code_0..code_4 | Valid while cal_done is high, static until the next reset. |
 | k1..k3 | Static settings. A change of code while active moves the stage's response through a transient that is not characterised, so change them in power-down or before calibration. |
 | inp, inn | Differential input on vcm, 0.5 Vppd at the line side of 100 m of cable. |
@@ -56,13 +56,13 @@ The code is held through power-down, and only rst_n starts a new search. A pd pu
 While pd is high the op-amps, the reference core and the vcm follower are off, and the clock stops at the clock gate on the clk pin. Hold switches tie every stage output and every series-capacitor node to vcm, which then comes from the micropower Vgs replica through a transmission gate. The op-amp output devices sit on head and foot switches that are joined in power-down, and strong pull-ups shut the output PMOS devices before the charge on their head node reaches the outputs. The code and cal_done are held.
 
 When pd falls the sequence is:
-1. The reference restarts within about 30 ns (startup bench).
+1. The reference restarts within about 30 ns (31.3 ns worst, at slow, in the startup bench of the CI run at commit 57cac65, schematic).
 2. The op-amps and CMFB settle with the reference, and the hold switches open.
 3. Each series-capacitor node returns from vcm to its signal level with the time constant RT·C of its stage, 40 ns in stage 1, and the output settles to the held code's response with no new search.
 
 The wake-up row asks for the output within 1% of its final value 500 ns after pd falls, for a 0.25 V differential DC input. It is run after a 20 ns sleep, after a 30 µs sleep with the clock stopped, and after the sleep length whose held state is worst.
 
-The power-down current of the analog part is simulated with the clock running (power bench). The calibration logic's leakage is an estimate from the power report of the stock OpenROAD flow (Liberty leakage of the placed cells): 115 nW at the library's slow corner (1.08 V, 125 C) and 65 nW at its fast corner (1.32 V, −40 C), that is about 0.11 µA and 0.05 µA (leakage_slow_nw and leakage_fast_nw of the flow bench in the CI run at commit d781452). The Liberty files have no corner at 85 C, so this figure is not part of the simulated power-down current and adds to it.
+The power-down current of the analog part is simulated with the clock running (power bench). The calibration logic's leakage is an estimate from the power report of the stock OpenROAD flow (Liberty leakage of the placed cells): 115 nW at the library's slow corner (1.08 V, 125 C) and 65 nW at its fast corner (1.32 V, −40 C), that is about 0.11 µA and 0.05 µA (leakage_slow_nw and leakage_fast_nw of the flow bench in the CI run at commit 57cac65). The Liberty files have no corner at 85 C, so this figure is not part of the simulated power-down current and adds to it.
 
 The held common mode is allowed 20 mV from the active one, a limit derived from the wake-up row. A common-mode error on the series-capacitor nodes decays with RT·C after pd falls, which is 40 ns in stage 1. Mismatch converts a few percent of it into a differential error, and 10% of 20 mV is 2 mV, which stays inside the 1% band (2.5 mV) that the wake-up row uses for a 0.25 V input. A larger error would add its own decay to the wake-up time. Settled, the held nodes meet the limit at every corner (held_dc_nominal below). Through a sleep they do not yet meet it at slow and fast: the held common mode falls by 46 to 49 mV within 50 ns of pd rising at fast and returns only through the Vgs replica, whose output resistance is about 170 kOhm, over tens of microseconds (power bench at commit 7dc9576). Wake-up still meets its row after every sleep tried. Both held rows stand in signoff/pending.
 
@@ -77,8 +77,8 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitor
 
 The rows are those of signoff/orceq.toml and its locked limits, and the table is written by tools/datasheet.py from the values of one sign-off run.
 
-<!-- generated by tools/datasheet.py from the values of `signoff run signoff/orceq.toml` at commit d781452; edit the generator, not the table -->
-Figures from `signoff run signoff/orceq.toml` in the CI run at commit d781452.
+<!-- generated by tools/datasheet.py from the values of `signoff run signoff/orceq.toml` at commit 57cac65; edit the generator, not the table -->
+Figures from `signoff run signoff/orceq.toml` in the CI run at commit 57cac65.
 
 | Row | Condition | Limit | tt | slow | fast | Other runs, worst | View | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -137,7 +137,7 @@ Figures from `signoff run signoff/orceq.toml` in the CI run at commit d781452.
 | comparator_offset | input offset magnitude with the calibrator's unequal input loads, mid-point of rising and falling 0.1 mV staircases | ≤ 2 mV | 0.4 | 0.3 | 0.55 |  | schematic | comparator |
 <!-- end of generated table -->
 
-The drawn block has its own configuration, signoff/orceq_opamp.toml: DRC clean and LVS matched for opamp and cmfb, and the stage-2 and stage-3 networks closed around the extraction at every k code and capacitor codes 0, 16 and 31 (worst loop margin 57.0° at tt, 57.1° at slow and 59.0° at fast, in the CI run at commit d781452).
+The drawn block has its own configuration, signoff/orceq_opamp.toml: DRC clean and LVS matched for opamp and cmfb, and the stage-2 and stage-3 networks closed around the extraction at every k code and capacitor codes 0, 16 and 31 (worst loop margin 57.0° at tt, 57.1° at slow and 59.0° at fast, in the CI run at commit 57cac65).
 
 The input capacitance of the extracted op-amp is above its 50 fF budget (44 to 47 fF on the schematic), because the drawn cell's input wiring adds 8 to 14 fF a side. Cf of stages 2 and 3 is 62 fF to match it. That row stands in signoff/pending.
 
@@ -159,7 +159,7 @@ Capacitor code through the power-on search at tt:
 
 ![Calibration search](plots/calibration.png)
 
-The plots are drawn by tools/plots.py from the run folders of the response, eye and power benches at tt in the CI run at commit d781452, all with the extracted op-amp and CMFB.
+The plots are drawn by tools/plots.py from the run folders of the response, eye and power benches at tt in the CI run at commit 57cac65, all with the extracted op-amp and CMFB.
 
 ## Model view
 
@@ -172,7 +172,7 @@ Two make targets run the model outside CI on those cards. Their figures are from
 | Calibrated capacitor code | 12 | 4 | 21 |
 | Inner eye, 2,000 PRBS symbols of their own seed (`make model-eye`) | 73.2% | 71.6% | 74.6% |
 | Inner eye, the eye bench's 200 symbols | 79.7% | 77.3% | 81.2% |
-| Transistor eye bench, the same 200 symbols (CI run at commit d781452, extracted) | 81.1% | 78.9% | 80.1% |
+| Transistor eye bench, the same 200 symbols (CI run at commit 57cac65, extracted) | 81.1% | 78.9% | 80.1% |
 | wp1 error at the calibrated code, k codes 1 to 7, stage 1 / 2 / 3 (`make model-sweep`) | −1.2 / −1.1 / −1.6% | +0.2 / +1.0 / +0.5% | −0.3 / −0.2 / −0.5% |
 | Worst k error against 1 + n·(Ra‖Rb)/RT, stage 1 / 2 / 3 | −0.09 / +0.08 / +0.17% | −1.00 / −0.33 / −0.23% | +0.23 / +0.16 / +0.29% |
 | wp1 of stage 2 at capacitor codes 0 and 31 | 123.1, 62.1 MHz | 102.4, 51.6 MHz | 149.5, 75.6 MHz |

@@ -19,7 +19,7 @@ The deck has the eye bench's source, 50 Ohm source and termination, cable (bench
 | slow | 4 | 71.6% | 77.3% | 78.9% |
 | fast | 21 | 74.6% | 81.2% | 80.1% |
 
-The model figures come from `make model-eye model-sweep` at commit f70fcce, which took about 14 minutes for both targets, nearly all of it the three model benches (each model eye runs in 4 to 6 s). The transistor figures are the eye bench of the CI run at commit d781452 (`signoff run signoff/orceq.toml`, extracted op-amp and CMFB), on the same circuit and codes. On the same 200 symbols the model reads 1.4 and 1.6 points below the transistors at tt and slow and 1.1 points above them at fast.
+The model figures come from `make model-eye model-sweep` at commit f70fcce, which took about 14 minutes for both targets, nearly all of it the three model benches (each model eye runs in 4 to 6 s). The transistor figures are the eye bench of the CI run at commit 57cac65 (`signoff run signoff/orceq.toml`, extracted op-amp and CMFB), on the same circuit and codes. On the same 200 symbols the model reads 1.4 and 1.6 points below the transistors at tt and slow and 1.1 points above them at fast.
 
 A first run at commit da32aba (on a branch, before the k code tie below was corrected, so at k codes 1, 7 and 2) gave 43.1, 39.9 and 44.5% over 2,000 symbols and 57.6, 54.9 and 58.3% on the eye bench's symbols, 1.4 to 1.6 points below the transistor eye bench of that time.
 
