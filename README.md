@@ -25,7 +25,7 @@ The ports, the calibration sequence and the design are described in the datashee
 
 ## Results
 
-Every row of the specification is judged by `signoff run signoff/orceq.toml` at the typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs) corners. The op-amp and CMFB of stages 2 and 3 are drawn (layout/draw.py) and every bench simulates their extraction. The quarter-size cells of stage 1, the reference, the banks, the replica and the comparator are simulated from their schematics with estimated wire loads. The view column says which: "extracted" means the drawn op-amp and CMFB inside schematic surroundings. Each run folder's cells.spice shows the extraction ("extracted by Magic"), although signoff's table words every row of this configuration of kind models as "on the schematic".
+Every row of the specification is judged by `signoff run signoff/orceq.toml` at the typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs) corners. The op-amp and CMFB of stages 2 and 3 are drawn (layout/draw.py) and every bench simulates their extraction. The quarter-size cells of stage 1, the reference, the banks, the replica and the comparator are simulated from their schematics with estimated wire loads. The view column says which. It is derived from each bench's cell list (or, for a plain deck, the cells that the deck instantiates) and the layout keys of signoff/orceq.toml: "extracted opamp, cmfb" means those drawn cells inside schematic surroundings. Each run folder's cells.spice shows the extraction ("extracted by Magic"), although signoff's table words every row of this configuration of kind models as "on the schematic".
 
 The table below is written by tools/datasheet.py from the values of one sign-off run, and the datasheet (doc/datasheet.md) holds the same table. Each figure is the worst at its corner over every code, stage and run that the bench prints. A figure in bold is not met and stands in signoff/pending with its reason, and CI prints that list.
 

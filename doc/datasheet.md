@@ -70,10 +70,10 @@ The held common mode is allowed 20 mV from the active one, a limit derived from 
 
 ## Characteristics
 
-The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs). Each figure is the worst at its corner over every code, stage and run that the bench prints, and the last figure column gives the worst of the mismatch samples and other runs with where it was taken. A figure in bold misses its limit and stands in signoff/pending. The view column gives what was simulated:
-- extracted: the drawn op-amp and CMFB of stages 2 and 3 from their extraction, inside the schematic of everything else (estimated wire loads, no other layout);
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, bcs). Each figure is the worst at its corner over every code, stage and run that the bench prints, and the last figure column gives the worst of the mismatch samples and other runs with where it was taken. A figure in bold misses its limit and stands in signoff/pending. The view column gives what was simulated, derived by tools/datasheet.py from each bench's cell list (or the cells that a plain deck instantiates) and the layout keys of signoff/orceq.toml:
+- extracted opamp, cmfb: the drawn op-amp and CMFB of stages 2 and 3 from their extraction, inside the schematic of everything else (estimated wire loads, no other layout);
 - schematic: transistor netlists alone;
-- model against extracted: the stage model compared with the extracted view.
+- model against extracted opamp, cmfb: the stage model compared with that view.
 
 The rows are those of signoff/orceq.toml and its locked limits, and the table is written by tools/datasheet.py from the values of one sign-off run.
 
