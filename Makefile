@@ -49,7 +49,13 @@ eye: all
 
 # One bench at one corner: make sim BENCH=trim CORNER=slow
 CORNER ?= tt
-sim: all
+sim:
+	@if [ -z "$(BENCH)" ]; then \
+	  echo "usage: make sim BENCH=NAME [CORNER=tt|slow|fast]"; \
+	  echo "benches: $$($(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("signoff/orceq.toml", "rb"))["bench"]))')"; \
+	  exit 2; \
+	fi
+	$(MAKE) all
 	signoff sim signoff/orceq.toml $(BENCH) --corner $(CORNER)
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI,
