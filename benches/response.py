@@ -6,11 +6,12 @@ import numpy as np
 
 from orceq import bench
 from orceq.datafile import read_ratio
-from orceq.response import boost_db, ripple_db
+from orceq.response import boost_db, ripple_db, shelf_db
 
 AC_CIRCUITS = ("equalizer", "stage", "kbank")
 CODES_100M = bench.codes_100m()
 TOP_CODE = 7
+POLES = (4e6, 90e6, 120e6)
 
 AC_DECK = """Orceq response at tied codes
 .option num_threads=1
@@ -118,11 +119,12 @@ def main():
         print(f"boost{stage}_db = {boost_db(freq, transfer):.3f}")
         print(f"stage{stage}_gain_62m5_db = {20 * np.log10(abs(np.interp(62.5e6, freq, np.abs(transfer)))):.3f}")
 
-    # boost at every lower k code, for the datasheet
-    for code in range(TOP_CODE):
-        for stage in (1, 2, 3):
-            freq, transfer = read_ratio(place / f"stage{stage}_k{code}.dat")
-            print(f"stage{stage}_k{code}_boost_db = {boost_db(freq, transfer):.3f}")
+    # shelf at every k code, for the datasheet
+    for code in range(TOP_CODE + 1):
+        for stage, pole in zip((1, 2, 3), POLES):
+            suffix = "" if code == TOP_CODE else f"_k{code}"
+            freq, transfer = read_ratio(place / f"stage{stage}{suffix}.dat")
+            print(f"stage{stage}_k{code}_boost_db = {shelf_db(freq, transfer, pole):.3f}")
     return 0
 
 

@@ -9,6 +9,8 @@ from orceq.datafile import read_ratio
 
 FLAT_BAND = (1e6, 62.5e6)
 MIN_BAND_POINTS = 10
+SHELF_SLOPE_DB = 1.0
+SHELF_MIN_DB = 0.5
 
 
 def ripple_db(freq, response, band=FLAT_BAND):
@@ -31,6 +33,38 @@ def boost_db(freq, response):
     if len(freq) < 2 or magnitude[0] == 0:
         raise ValueError("need at least 2 points and a non-zero gain at the lowest frequency")
     return float(20 * np.log10(magnitude.max() / magnitude[0]))
+
+
+def shelf_db(freq, response, pole):
+    """Return the gain in dB above the lowest frequency at the top of the boost shelf.
+
+    The walk starts at the stage's boost pole and climbs while the gain rises. It stops at the
+    first turn, or where the slope has fallen below SHELF_SLOPE_DB dB a decade and starts to grow
+    again, so it ends on the shelf and not on the op-amp's closed-loop peak further up. A stage
+    within SHELF_MIN_DB of its DC gain at the pole has no shelf and reads its gain there.
+    """
+    freq = np.asarray(freq, float)
+    magnitude = np.abs(np.asarray(response, complex))
+    if len(freq) < 2 or magnitude.shape != freq.shape or not np.all(np.isfinite(magnitude) & (magnitude > 0)):
+        raise ValueError("need at least 2 points and a finite, non-zero gain at each")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequencies must be positive and increase")
+    if not freq[0] < pole < freq[-1]:
+        raise ValueError(f"pole {pole:.4g} Hz is outside the record")
+    gain = 20 * np.log10(magnitude / magnitude[0])
+    slope = np.diff(gain) / np.diff(np.log10(freq))
+
+    # climb from the pole until the shelf turns or flattens
+    index = int(np.searchsorted(freq, pole))
+    if gain[index] < SHELF_MIN_DB:
+        return float(gain[index])
+    while index < len(slope) and slope[index] > 0:
+        if slope[index] < SHELF_SLOPE_DB and index + 1 < len(slope) and slope[index + 1] > slope[index]:
+            break
+        index += 1
+    if index == len(slope):
+        raise ValueError("the gain still rises at the end of the record")
+    return float(gain[index])
 
 
 def main(argv=None):
