@@ -11,7 +11,6 @@ from orceq.datafile import DataError, read_wrdata
 from orceq.stageloop import LoopError, phase_margin
 
 K_CODES = bench.codes_100m()
-CODE = 16
 ADC = "0.5p"
 
 
@@ -45,10 +44,10 @@ def open_bias(netlist):
     return "\n".join(cell)
 
 
-def deck(supply, netlist):
+def deck(supply, netlist, code):
     codes = " ".join(f"c{bit}" for bit in range(5))
     ks = " ".join(f"k{stage}_{bit}" for stage in (1, 2, 3) for bit in range(3))
-    ties = [bench.tie_lines("tc", [f"c{bit}" for bit in range(5)], CODE)]
+    ties = [bench.tie_lines("tc", [f"c{bit}" for bit in range(5)], code)]
     ties += [bench.tie_lines(f"tk{stage}", [f"k{stage}_{bit}" for bit in range(3)], K_CODES[stage - 1]) for stage in (1, 2, 3)]
     nodesets = []
     for name in ("inp", "inn", "xeq.m1p", "xeq.m1n", "xeq.m2p", "xeq.m2n", "outp", "outn"):
@@ -130,8 +129,15 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     except KeyError:
         raise bench.BenchError("SIGNOFF_NETLIST is not set: run this bench through signoff") from None
-    print(f"follower: loop opened at the feedback gate, equalizer at k codes {K_CODES} and code {CODE} on vcm", file=sys.stderr)
-    found = bench.figures(bench.run(deck(supply, netlist), "follower"))
+
+    # calibrate as at power-on
+    print("follower: calibration transient", file=sys.stderr)
+    code = bench.calibrate()
+    print(f"code_calibrated = {code}")
+
+    # loop gain at the calibrated code
+    print(f"follower: loop opened at the feedback gate, equalizer at k codes {K_CODES} and code {code} on vcm", file=sys.stderr)
+    found = bench.figures(bench.run(deck(supply, netlist, code), "follower"))
     for name in ("vcm_mv", "feedback_mv"):
         if name not in found:
             raise bench.BenchError(f"the deck printed no {name}")

@@ -5,12 +5,11 @@ import sys
 from orceq import bench
 
 K_CODES = bench.codes_100m()
-CODE = 16
 ADC = "0.5p"
 WIRE = "15f"
 
 
-def deck(supply):
+def deck(supply, code):
     stages = bench.stage_parameters()
     cells = bench.stage_cells()
     codes = " ".join(f"c{bit}" for bit in range(5))
@@ -30,7 +29,7 @@ vpdb pdb 0 {supply}
 xbias ib1 ib2 ib3 ib4 ib5 ib6 vcm pd pdb vdd0 vss bias
 
 * codes through kit tie cells
-{bench.tie_lines("tc", [f"c{bit}" for bit in range(5)], CODE).replace(" vdd vss ", " vdd0 vss ")}
+{bench.tie_lines("tc", [f"c{bit}" for bit in range(5)], code).replace(" vdd vss ", " vdd0 vss ")}
 
 * inputs terminated to vcm through the line's 50 Ohm a side
 evcm vcmb 0 vcm 0 1
@@ -101,8 +100,15 @@ echo "pd_dc_ua = $&pd_ua"
 
 def main():
     supply = bench.vdd()
-    print("holdcm: active and power-down operating points", file=sys.stderr)
-    found = bench.figures(bench.run(deck(supply), "holdcm"))
+
+    # calibrate as at power-on
+    print("holdcm: calibration transient", file=sys.stderr)
+    code = bench.calibrate()
+    print(f"code_calibrated = {code}")
+
+    # operating points at the calibrated code
+    print(f"holdcm: active and power-down operating points at code {code}", file=sys.stderr)
+    found = bench.figures(bench.run(deck(supply, code), "holdcm"))
     names = ["vcm_active_mv", "follower_offset_mv", "held_dc_mv", "pd_dc_ua"]
     names += [f"stage{number}_{kind}" for number in (1, 2, 3)
               for kind in ("cm_offset_mv", "idd_ma", "tail_vds_mv", "cmfb_tail_vds_mv")]
