@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and again after the first netlists landed. Each row below is a case that they worked through and showed failing, with its fix and the test or run that covers it. "Pending" means that the run is not built yet and stands in signoff/pending. Figures in the failing cases come from the reviewers' reading and hand analysis of the plan, or from their own runs on copies of the netlists. Figures in the fixes of R1 to R27 come from runs on the schematic (transistor netlists with estimated wire loads, no layout); from R28 on they come from `signoff run signoff/orceq.toml --only spec` at commit 99feea4, with the drawn op-amp and CMFB simulated from their extraction, unless the row says otherwise.
+The plan was reviewed before design work by reviewers who had no part in it, and again after the first netlists landed. Each row below is a case that they worked through and showed failing, with its fix and the test or run that covers it. "Pending" means that the run is not built yet and stands in signoff/pending. Figures in the failing cases come from the reviewers' reading and hand analysis of the plan, or from their own runs on copies of the netlists. Figures in the fixes of R1 to R27 come from runs on the schematic (transistor netlists with estimated wire loads, no layout); from R28 on they come from `signoff run signoff/orceq.toml --only spec` at commit 99feea4, with the drawn op-amp and CMFB simulated from their extraction, unless the row says otherwise. R38 to R54 come from the review of the landing with the op-amp and CMFB drawn (CI run at commit 57cac65), whose reviewers checked each finding with runs of their own on copies. A row whose fix reads "Not built yet" is open, and its test or run stands in signoff/pending under the key named in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,88 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - stale values in a row
      - The stability, op-amp, holdcm and loop benches read every network from the equalizer netlist. The loop bench closes stages 2 and 3 around the extraction at every k code and capacitor codes 0, 16 and 31.
      - loop bench (orceq_opamp configuration, 57.0° worst at tt, run at commit 043552a); stability bench
+   * - R38
+     - At pd the output PMOS shut in under 0.5 ns while the sinks conduct for about 3 ns, so at fast the outputs fall from 784 mV to 380 to 480 mV within 2 ns, and the hold gates, closing on the same edge, spread the deficit over vcm and the reference.
+     - fails held_cm, disturbs the reference in every sleep
+     - Not built yet. Entry becomes make-before-break: output devices off by their gates before the supply switches open, the vcm follower kept on until the held nodes have settled on it, then the sleeping drive. The held-CM row reads from the pd edge itself, with held_entry judged.
+     - open: power bench with held_cm from the pd edge and held_entry judged (signoff/pending, review_R38)
+   * - R39
+     - Bottom plates of disabled k branches and off segments keep the voltage that the supply ramp gave them and drain the held nodes through their off switches for the whole sleep, about 10 mV/µs at fast.
+     - fails held_cm even after R38
+     - Not built yet. Every segment and branch switch is forced on during the calibrator's 40-clock wait, so every plate starts at vss.
+     - open: power bench and held_dc (signoff/pending, review_R39)
+   * - R40
+     - The sleeping nodes are tied to vref while the active common mode is vref plus the follower's and the CMFB's offsets, and the CMFB is one pair whose split follows the loads' demand.
+     - fails held_dc and the ss, 1.08 V, 85 C crossing
+     - Not built yet. The sleeping drive equals the follower's own output, and the CMFB gets gain ahead of a cmc mirror at L ≥ 0.26 µm in one cell.
+     - open: holdcm bench with 10 samples and the crossing run (signoff/pending, review_R40)
+   * - R41
+     - The drawn op-amp is asymmetric where the extraction sees it, and its input route is the longest in the channel (59.0 fF of input capacitance at fast against 50 fF).
+     - fails opamp_input_capacitance
+     - Not built yet. Tracks ordered by row and pair with inp and inn next to the input row, straps on the channel side, Miller pairs at the centre, dummies on the pair's diffusion, p and n parasitics printed side by side.
+     - open: opamp_ol bench on the extraction and the loop row (signoff/pending, orceq:spec:opamp_input_capacitance and review_R41)
+   * - R42
+     - The comparator decides 6.5 to 6.9 ns after the strobe's clock edge at ss and 1.08 V, and the logic samples cmp at the next edge, which leaves 0.08 ns at 0 C and about −0.3 ns at 85 C.
+     - no margin in the calibration's timing loop at slow
+     - Not built yet. cmp is sampled one clock after the strobe, constrained as a two-cycle path with the measured decision time, and the transistor calibration prints the decision-to-sample margin at every corner.
+     - open: trim and reset_pd benches print the margin; flow slack (signoff/pending, review_R42)
+   * - R43
+     - The logic bench's replica model never requires a discharge before a charge, so a cal_sar.sv that never discharges the replica between trials passes 1,382 runs.
+     - the logic bench passes a wrong sequence
+     - Not built yet. The replica model carries its voltage, its comparator answers at the measured slow decision time, and the mutant becomes a planted logic fault.
+     - open: logic bench and a [[fault]] entry (signoff/pending, review_R43)
+   * - R44
+     - Every transistor run executes the RTL through d_cosim, while the routed netlist is simulated only in Icarus, and the strobe leaves 0.20 ns after sar_clk in the former and 0.835 ns in the latter.
+     - the signed-off logic is not the one simulated with the analog
+     - Not built yet. The benches that calibrate on transistors run the routed gate-level netlist with the corner's SDF through d_cosim.
+     - open: trim, reset_pd and power benches on the routed netlist (signoff/pending, review_R44)
+   * - R45
+     - The datasheet's view column was a hand-kept table, and reset_pd was printed "extracted" although its bench lists bias, capbank and comparator only.
+     - a figure says the wrong view
+     - tools/datasheet.py derives each bench's view from its cell list, or from the cells that a plain deck instantiates, and the layout keys of signoff/orceq.toml. reset_pd now reads "schematic".
+     - tests/test_datasheet.py (a small project, the project's own configuration, a bench with no cells and a cell outside the library); the generated tables
+   * - R46
+     - Every eye test had four equal openings, so replacing the smallest opening by the largest passed every test.
+     - the main function's worst pick unguarded
+     - Cases with one compressed outer level, top and then bottom, assert the eye and worst_opening, and a waveform whose opening depends on the phase asserts the best phase.
+     - pytest (eye cases)
+   * - R47
+     - The only evidence that a circuit fault moves a model figure was a stale note that named no run.
+     - the specification's fault requirement unshown
+     - The stage-3 capacitor fault was rerun with the model bench at the current commit, and doc/notes/faults.md names that run and the model figures that move.
+     - model bench on a copy with tests/faults/stage3_unit_capacitor_of_stage2.patch applied (doc/notes/faults.md)
+   * - R48
+     - The power bench read the code before the sleep only, and a 0.25 V DC input has unit gain at every capacitor code, so a path that cleared the code in sleep passed every row.
+     - the block's reason to exist unchecked on transistors
+     - The power bench reads code_0 to code_4 and cal_done after the wake and fails if they differ from the readings before the sleep.
+     - power bench
+   * - R49
+     - The wake after the worst sleep ran the equalizer alone after a 20 ns first sleep, so it did not start from the worst held state of the first sleep after calibration.
+     - wake_up claimed coverage that it lacked
+     - See the power bench's worst-sleep wake below.
+     - power bench
+   * - R50
+     - The sign-off took 259 CPU-minutes, which a 2-core machine cannot finish inside CI's 120 minutes.
+     - nothing would land
+     - Each long transient keeps what it measures with fewer points (windows, time steps and tolerances chosen per bench, the eye still 200 symbols), and every bench keeps its corners and samples.
+     - CI's user time, bench by bench
+   * - R51
+     - The kit's latch-based clock gate on clk draws 1.78 µA at fast with the clock running and the enable low, which with the 3.41 µA of the landed macro passes the 5 µA limit.
+     - would fail power_down_current
+     - No change: the NAND2 stays the only cell on clk, and the runts that it can make are checked instead (R54).
+     - power bench at fast (power_down_current, 3.41 µA in the CI run at commit 57cac65)
+   * - R52
+     - A held sample of the follower's output droops through a real sleep (about 230 mV in 1 ms at fast), and driving the held nodes from it directly drifts 84 mV within the bench's sleep.
+     - the row would pass while a real sleep fails
+     - Not built yet. The sleeping drive is continuous, with an output conductance of about 6 µS against the net leakage at fast, inside the power-down budget, and the entry delays act on the rising pd edge only.
+     - open: held_cm, held_dc and power_down_current (signoff/pending, review_R52)
+   * - R53
+     - The last decision, the next trial and cal_done fall on one edge, so pd rising within its setup window can finish with code[0] one LSB high.
+     - reopens R14 at one LSB
+     - Not built yet. The decision and the next bit are written in one assignment and cal_done is set one edge after the last decision; pd is swept across both edges.
+     - open: logic bench at gate level (signoff/pending, review_R53)
+   * - R54
+     - Icarus performs no timing checks, so the runts of R44 and the window of R53 would never show.
+     - timing hazards unseen
+     - Not built yet. The logic bench checks every sar_clk pulse against the Liberty minimum width, and OpenSTA checks minimum pulse width, recovery and removal on the routed netlist.
+     - open: logic bench and the flow's STA (signoff/pending, review_R54)
