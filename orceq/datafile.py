@@ -16,7 +16,10 @@ def _is_number(text):
 
 
 def read_wrdata(path):
-    """Return (names, columns) of a wrdata file written with wr_singlescale and wr_vecnames."""
+    """Return (names, columns) of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Rows that repeat the previous scale value are dropped in favour of the last of them.
+    """
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
     if not lines:
@@ -41,8 +44,17 @@ def read_wrdata(path):
     columns = np.array(rows).T
     if not np.all(np.isfinite(columns)):
         raise DataError(f"{path}: non-finite value")
-    if np.any(np.diff(columns[0]) <= 0):
-        raise DataError(f"{path}: scale column {names[0]} is not strictly increasing")
+
+    # keep the last of rows with equal scale values
+    # wrdata prints 9 significant digits by default, so two steps close to a breakpoint
+    # late in a long transient can print the same time.
+    step = np.diff(columns[0])
+    if np.any(step < 0):
+        row = int(np.argmax(step < 0)) + 3
+        raise DataError(f"{path}:{row}: scale column {names[0]} goes backwards")
+    columns = columns[:, np.append(step > 0, True)]
+    if columns.shape[1] < 2:
+        raise DataError(f"{path}: fewer than 2 distinct {names[0]} values")
     return names, columns
 
 

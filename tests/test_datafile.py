@@ -60,3 +60,18 @@ def test_committed_garbled_case_fails():
     from conftest import CASES
     with pytest.raises(DataError):
         read_wrdata(CASES / "garbled_tran.dat")
+
+
+def test_equal_times_keep_the_last_row():
+    from conftest import CASES
+    names, columns = read_wrdata(CASES / "equal_times.dat")
+    assert columns[0].tolist() == [3.1299999e-05, 3.13e-05, 3.1300001e-05]
+    assert columns[1].tolist() == [0.74, 0.745, 0.747]
+    time, value = read_waveform(CASES / "equal_times.dat")
+    assert value == pytest.approx([0.0, 0.01, 0.014])
+
+
+def test_time_going_backwards_fails():
+    from conftest import CASES
+    with pytest.raises(DataError, match="backwards"):
+        read_wrdata(CASES / "backwards_time.dat")
