@@ -39,6 +39,50 @@ def test_eye_wrong_polarity_reads_closed():
     assert eye.measure(time, -value, levels, 0.0, 1, 10, 100, range(0, 4))["eye_pct"] < 0
 
 
+PHASES = 64
+
+
+def mapped_waveform(levels, values, delay, isi=lambda phase: 0.0):
+    """One point at each of the eye's 64 phases, level j at values[j + 2] plus isi(phase) times the previous level."""
+    levels = np.asarray(levels)
+    sample = np.arange((len(levels) + delay + 2) * PHASES)
+    index = np.clip(sample // PHASES - delay, 0, len(levels) - 1)
+    ramp = np.array([isi(phase) for phase in range(PHASES)])[sample % PHASES]
+    value = np.asarray(values)[levels[index] + 2] + ramp * levels[np.maximum(index - 1, 0)]
+    return sample * PERIOD / PHASES, value
+
+
+def test_eye_compressed_top_level_is_the_worst():
+    # the top step of 0.6 against a mean spacing of (1.6 + 2) / 4 = 0.9
+    levels = symbols(200)
+    time, value = mapped_waveform(levels, [-2, -1, 0, 1, 1.6], 2)
+    result = eye.measure(time, value, levels, 0.0, 1, 10, 150, range(0, 4))
+    assert result["eye_pct"] == pytest.approx(200 / 3, abs=1e-6)
+    assert result["worst_opening"] == 3
+    assert result["latency"] == 2
+
+
+def test_eye_compressed_bottom_level_is_the_worst():
+    levels = symbols(200)
+    time, value = mapped_waveform(levels, [-1.6, -1, 0, 1, 2], 2)
+    result = eye.measure(time, value, levels, 0.0, 1, 10, 150, range(0, 4))
+    assert result["eye_pct"] == pytest.approx(200 / 3, abs=1e-6)
+    assert result["worst_opening"] == 0
+    assert result["latency"] == 2
+
+
+def test_eye_picks_the_phase_without_isi():
+    # The tap of the previous symbol grows by 0.01 a phase either side of phase 24 (3 ns), so the
+    # eye there is the compressed bottom step alone and every other phase reads lower.
+    levels = symbols(200)
+    time, value = mapped_waveform(levels, [-1.6, -1, 0, 1, 2], 1, isi=lambda phase: 0.01 * abs(phase - 24))
+    result = eye.measure(time, value, levels, 0.0, 1, 10, 150, range(0, 4))
+    assert result["phase_s"] == pytest.approx(24 * PERIOD / PHASES, rel=1e-9)
+    assert result["eye_pct"] == pytest.approx(200 / 3, abs=1e-6)
+    assert result["worst_opening"] == 0
+    assert result["latency"] == 1
+
+
 def test_eye_short_record_fails():
     levels = symbols(120)
     time, value = pam5_waveform(levels, 0.0, 0.1, 0)
