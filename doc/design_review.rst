@@ -215,8 +215,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R47
      - The only evidence that a circuit fault moves a model figure was a stale note that named no run.
      - the specification's fault requirement unshown
-     - The stage-3 capacitor fault was rerun with the model bench at the current commit, and doc/notes/faults.md names that run and the model figures that move.
-     - model bench on a copy with tests/faults/stage3_unit_capacitor_of_stage2.patch applied (doc/notes/faults.md)
+     - The stage-3 capacitor fault was rerun through the trim and model benches, and doc/notes/faults.md names those runs and the model figures that move: the stage-3 capacitor units of the fit grow by 86% and the gain at 62.5 MHz with k code 7 by 0.9 to 3.1 dB, while the model still agrees within 0.43 dB. At tt the faulted model bench stops at its code-31 deck on a singular-matrix warning.
+     - trim and model benches at tt, slow and fast on a copy of commit 1c3ad0b with tests/faults/stage3_unit_capacitor_of_stage2.patch applied (`signoff sim`, extracted op-amp and CMFB)
    * - R48
      - The power bench read the code before the sleep only, and a 0.25 V DC input has unit gain at every capacitor code, so a path that cleared the code in sleep passed every row.
      - the block's reason to exist unchecked on transistors
