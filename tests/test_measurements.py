@@ -90,6 +90,16 @@ def test_eye_short_record_fails():
         eye.measure(time[: len(time) // 2], value[: len(time) // 2], levels, 0.0, 1, 10, 100, range(0, 2))
 
 
+def test_eye_record_one_latency_short_fails():
+    # the record reaches the last symbol at latency 2 but not at latency 3
+    levels = symbols(120)
+    time, value = mapped_waveform(levels, [-2, -1, 0, 1, 2], 0)
+    keep = time <= (10 + 100 + 2) * PERIOD
+    assert eye.measure(time[keep], value[keep], levels, 0.0, 1, 10, 100, range(0, 3))["eye_pct"] == pytest.approx(100)
+    with pytest.raises(ValueError, match="latency 3"):
+        eye.measure(time[keep], value[keep], levels, 0.0, 1, 10, 100, range(0, 4))
+
+
 def test_eye_cli_fails_on_garbled_file(tmp_path):
     symbols_file = tmp_path / "symbols.txt"
     symbols_file.write_text("".join(f"{level}\n" for level in symbols(50)))
@@ -223,6 +233,14 @@ def test_hd3_refuses_incoherent_record():
     time = np.linspace(0, 1e-6, 40001)
     with pytest.raises(ValueError):
         hd3.hd3_dbc(time, np.sin(2 * np.pi * 1e7 * time), 1e7, 0.0, 9.5, 4096)
+
+
+def test_hd3_record_past_the_waveform_fails():
+    time = np.linspace(0, 1e-6, 40001)
+    value = np.sin(2 * np.pi * 1e7 * time)
+    assert hd3.hd3_dbc(time, value, 1e7, 0.6e-6, 4, 4096)[1] == pytest.approx(1, rel=1e-3)
+    with pytest.raises(ValueError, match="outside the waveform"):
+        hd3.hd3_dbc(time, value, 1e7, 0.6e-6, 5, 4096)
 
 
 # Flatness and boost
