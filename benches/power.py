@@ -4,15 +4,24 @@ import sys
 
 from orceq import bench
 from orceq.datafile import DataError, read_wrdata
-from orceq.held import held_deviation
+from orceq.held import held_at, held_deviation
 from orceq.settle import settle_time
 
 PD_RISE = 1.3e-6
 PD_FALL = 31.3e-6
 ACTIVE = (1.1e-6, 1.3e-6)
 ENTRY = 20e-9
+CODE_READ = 1.2e-6
 
-WAKE_WINDOW = 0.9e-6, 1.2e-6
+WAKE_WINDOW = 0.55e-6, 0.75e-6
+WAKE_RECORD = 0.8e-6
+CLOCK_START = 4e-9
+CLOCK_PERIOD = 8e-9
+CLOCK_PERIODS = 174
+CLOCK_LEAD = 300e-9
+HELD_MATCH = 0.1
+RELTOL = 1e-3
+
 HELD = {
     "out1": ("xdut.xeq.m1p", "xdut.xeq.m1n"),
     "out2": ("xdut.xeq.m2p", "xdut.xeq.m2n"),
@@ -21,6 +30,7 @@ HELD = {
     "top2": ("xdut.xeq.xs2.xnet.xkp.xb2.top", "xdut.xeq.xs2.xnet.xkn.xb2.top"),
     "top3": ("xdut.xeq.xs3.xnet.xkp.xb2.top", "xdut.xeq.xs3.xnet.xkn.xb2.top"),
 }
+LOGIC = [f"code_{bit}" for bit in range(5)] + ["cal_done"]
 
 SOURCES = """
 * supply from power-on
@@ -36,16 +46,15 @@ cadcp outp vss 0.5p
 cadcn outn vss 0.5p
 """
 
-# The clock stops through the sleep and restarts in phase 300 ns before pd falls.
+# The clock stops through a long sleep and restarts in phase 300 ns before pd falls.
 # A free-running source would put a breakpoint every 8 ns into 30 us of sleep.
 MACRO = """
-* clock, 174 periods, then again from 30.996 us
-vclk1 clk_a 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n 174)
-vclk2 clk_source clk_a pulse(0 {vdd} 30.996u 100p 100p 3.9n 8n)
+* clock
+{clock}
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 300n 0 301n {vdd})
 rrst rst_source rst_n 1k
-vpd pd_source 0 pwl(0 0 1.3u 0 1.301u {vdd} 31.3u {vdd} 31.301u 0)
+vpd pd_source 0 pwl(0 0 1.3u 0 1.301u {vdd} {fall} {vdd} {fall_end} 0)
 rpd pd_source pd 1k
 
 xdut inp inn outp outn vcm clk rst_n pd k1_0 k1_1 k1_2 k2_0 k2_1 k2_2 k3_0 k3_1 k3_2
@@ -54,8 +63,23 @@ xdut inp inn outp outn vcm clk rst_n pd k1_0 k1_1 k1_2 k2_0 k2_1 k2_2 k3_0 k3_1 
 .control
 set num_threads=1
 save vdd outp outn vcm cal_done code_0 code_1 code_2 code_3 code_4 i(vsup) {saves}
-tran 1n 32.6u 0 50n
+tran 1n {end} 0 50n
+{measures}
+* read the code before the sleep and after the wake
+{logic}
 
+* write every step with its own time
+* At 9 significant digits, wrdata's default, steps near a breakpoint late in the sleep print equal times.
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+{cms}
+wrdata {name}_wake.dat v(outp) v(outn)
+.endc
+.end
+"""
+
+POWER = """
 * active power after calibration
 let supply_power = -v(vdd) * i(vsup)
 meas tran active_power avg supply_power from=1.1u to=1.3u
@@ -69,26 +93,9 @@ let pd_quiet_ua = abs(pd_quiet) * 1e6
 let pd_ua = abs(pd_current) * 1e6
 echo "pd_quiet_ua = $&pd_quiet_ua"
 echo "pd_ua = $&pd_ua"
-
-* code held through the sleep
-meas tran code_bit0 find v(code_0) at=1.2u
-meas tran code_bit1 find v(code_1) at=1.2u
-meas tran code_bit2 find v(code_2) at=1.2u
-meas tran code_bit3 find v(code_3) at=1.2u
-meas tran code_bit4 find v(code_4) at=1.2u
-let half = {vdd} / 2
-let code = 16 * (code_bit4 gt half) + 8 * (code_bit3 gt half) + 4 * (code_bit2 gt half) + 2 * (code_bit1 gt half) + (code_bit0 gt half)
-echo "code = $&code"
-
-set wr_singlescale
-set wr_vecnames
-{cms}
-wrdata wake.dat v(outp) v(outn)
-.endc
-.end
 """
 
-# Equalizer alone for a second sleep, with the calibrated code tied
+# Equalizer alone for a 20 ns sleep, with the calibrated code tied
 SHORT = """
 vpd pd_source 0 pwl({pwl})
 rpd pd_source pd 1k
@@ -105,6 +112,7 @@ save outp outn
 tran 1n {end} 0 10n
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata wake_short.dat v(outp) v(outn)
 .endc
 .end
@@ -122,6 +130,82 @@ def differential(path):
     return columns[0], columns[1] - columns[2]
 
 
+def clock_lines(supply, fall):
+    """Clock sources: 174 periods from power-on, then again in phase from 300 ns before pd falls."""
+    edges = f"100p 100p 3.9n {CLOCK_PERIOD:.6g}"
+    restart = CLOCK_START + CLOCK_PERIOD * int((fall - CLOCK_LEAD - CLOCK_START) / CLOCK_PERIOD)
+    if restart <= CLOCK_START + CLOCK_PERIOD * CLOCK_PERIODS:
+        return f"vclk1 clk_source 0 pulse(0 {supply} {CLOCK_START:.6g} {edges})"
+    return (f"vclk1 clk_a 0 pulse(0 {supply} {CLOCK_START:.6g} {edges} {CLOCK_PERIODS})\n"
+            f"vclk2 clk_source clk_a pulse(0 {supply} {restart:.9g} {edges})")
+
+
+def logic_lines(after):
+    lines = []
+    for when, moment in (("before", CODE_READ), ("after", after)):
+        for net in LOGIC:
+            lines.append(f"meas tran {net}_{when} find v({net}) at={moment:.9g}")
+            lines.append(f'echo "{net}_{when}_v = ${net}_{when}"'.replace("$", "$&"))
+    return "\n".join(lines)
+
+
+def read_logic(found, when, supply):
+    """The code and cal_done read at one moment, each a clear logic level."""
+    levels = {}
+    for net in LOGIC:
+        name = f"{net}_{when}_v"
+        if name not in found:
+            raise bench.BenchError(f"the deck printed no {name}")
+        volts = found[name]
+        if min(abs(volts), abs(volts - supply)) > 0.1 * supply:
+            raise bench.BenchError(f"{net} reads {volts:.3g} V {when} the sleep, not a logic level")
+        levels[net] = int(volts > supply / 2)
+    return sum(levels[f"code_{bit}"] << bit for bit in range(5)), levels["cal_done"]
+
+
+def macro_deck(name, supply, codes, fall, measures):
+    """The whole macro from power-on through calibration, a first sleep ending at fall, and the wake."""
+    saves = " ".join(node for pair in HELD.values() for node in pair)
+    cms = "\n".join(f"let cm_{held} = (v({p}) + v({n})) / 2" for held, (p, n) in HELD.items())
+    cms += f"\nwrdata {name}_held.dat " + " ".join(f"cm_{held}" for held in HELD)
+    end = fall + WAKE_RECORD
+    text = MACRO.format(clock=clock_lines(supply, fall), vdd=supply, fall=f"{fall:.9g}", fall_end=f"{fall + 1e-9:.9g}",
+                        saves=saves, end=f"{end:.9g}", measures=measures, logic=logic_lines(fall + WAKE_WINDOW[1]),
+                        cms=cms, name=name)
+    return (f"Orceq power, {name} sleep\n" + bench.includes() + f".option reltol={RELTOL:g} method=gear\n"
+            + circuits(("orceq", "calibrator", "equalizer", "stage", "kbank", "replica")) + codes
+            + SOURCES.replace("{vdd}", str(supply)) + text)
+
+
+def check_logic(found, supply, label):
+    """Print the code and cal_done before the sleep and after the wake, and fail when they differ."""
+    code_before, done_before = read_logic(found, "before", supply)
+    code_after, done_after = read_logic(found, "after", supply)
+    print(f"code_before_{label} = {code_before}")
+    print(f"code_after_{label} = {code_after}")
+    print(f"cal_done_after_{label} = {done_after}")
+    if done_before != 1:
+        raise bench.BenchError(f"{label} sleep: calibration did not finish before the sleep")
+    if (code_after, done_after) != (code_before, done_before):
+        raise bench.BenchError(f"{label} sleep: code {code_after} and cal_done {done_after} after the wake, "
+                               f"code {code_before} and cal_done {done_before} before the sleep")
+    return code_before
+
+
+def held_record(path):
+    names, columns = read_wrdata(path)
+    if len(columns) != len(HELD) + 1:
+        raise DataError(f"{path.name}: expected {len(HELD) + 1} columns, found {len(columns)}")
+    return columns[0], dict(zip(HELD, columns[1:]))
+
+
+def wake(path, fall, label):
+    time, value = differential(path)
+    settle = settle_time(time, value, fall, (fall + WAKE_WINDOW[0], fall + WAKE_WINDOW[1]))
+    print(f"wake_{label}_ns = {settle * 1e9:.3f}")
+    print(f"wake_ns = {settle * 1e9:.3f}")
+
+
 def main():
     supply = bench.vdd()
     folder = bench.folder()
@@ -129,28 +213,21 @@ def main():
 
     # Sleep 30 us with the macro whole
     print("power: calibration, 30 us sleep and wake-up", file=sys.stderr)
-    saves = " ".join(node for pair in HELD.values() for node in pair)
-    cms = "\n".join(f"let cm_{name} = (v({p}) + v({n})) / 2" for name, (p, n) in HELD.items())
-    cms += "\nwrdata held.dat " + " ".join(f"cm_{name}" for name in HELD)
-    deck = ("Orceq power and wake-up\n" + bench.includes()
-            + circuits(("orceq", "calibrator", "equalizer", "stage", "kbank", "replica")) + codes
-            + SOURCES.replace("{vdd}", str(supply))
-            + MACRO.replace("{vdd}", str(supply)).replace("{saves}", saves).replace("{cms}", cms))
+    deck = macro_deck("full", supply, codes, PD_FALL, POWER.replace("{vdd}", str(supply)))
     found = bench.figures(bench.run(deck, "power", minutes=60))
-    for name in ("active_mw", "pd_quiet_ua", "pd_ua", "code"):
+    for name in ("active_mw", "pd_quiet_ua", "pd_ua"):
         if name not in found:
             raise bench.BenchError(f"the power deck printed no {name}")
         print(f"{name} = {found[name]:.5g}")
-    code = int(found["code"])
+    code = check_logic(found, supply, "full")
+    print(f"code = {code}")
 
     # Read the held common mode over the whole sleep
-    names, columns = read_wrdata(folder / "held.dat")
-    if len(columns) != len(HELD) + 1:
-        raise DataError(f"held.dat: expected {len(HELD) + 1} columns, found {len(columns)}")
+    time, held = held_record(folder / "full_held.dat")
     worst, worst_time = -1.0, PD_FALL
-    for name, value in zip(HELD, columns[1:]):
-        entry, _ = held_deviation(columns[0], value, ACTIVE, (PD_RISE, PD_RISE + ENTRY))
-        deviation, when = held_deviation(columns[0], value, ACTIVE, (PD_RISE + ENTRY, PD_FALL))
+    for name, value in held.items():
+        entry, _ = held_deviation(time, value, ACTIVE, (PD_RISE, PD_RISE + ENTRY))
+        deviation, when = held_deviation(time, value, ACTIVE, (PD_RISE + ENTRY, PD_FALL))
         print(f"held_entry_{name}_mv = {entry * 1e3:.3f}")
         print(f"held_{name}_mv = {deviation * 1e3:.3f}")
         print(f"held_cm_mv = {deviation * 1e3:.3f}")
@@ -158,30 +235,33 @@ def main():
             worst, worst_time = deviation, when
     sleep = worst_time - PD_RISE
     print(f"worst_sleep_us = {sleep * 1e6:.3f}")
+    wake(folder / "full_wake.dat", PD_FALL, "full")
 
-    # Wake after the full sleep
-    time, value = differential(folder / "wake.dat")
-    wake = settle_time(time, value, PD_FALL, (PD_FALL + WAKE_WINDOW[0], PD_FALL + WAKE_WINDOW[1]))
-    print(f"wake_full_ns = {wake * 1e9:.3f}")
-    print(f"wake_ns = {wake * 1e9:.3f}")
+    # Wake the whole macro from its first sleep, ended where the held state is worst
+    print(f"power: calibration, {sleep * 1e6:.3f} us sleep and wake-up", file=sys.stderr)
+    deck = macro_deck("worst", supply, codes, worst_time, "")
+    found = bench.figures(bench.run(deck, "power_worst", minutes=60))
+    check_logic(found, supply, "worst")
 
-    # Wake again after a 20 ns sleep and after the sleep whose held state is worst
-    print(f"power: sleeps of 20 ns and {sleep * 1e6:.2f} us, equalizer with code {code}", file=sys.stderr)
-    pulses = [(1.0e-6, 1.0e-6 + ENTRY), (2.5e-6, 2.5e-6 + max(sleep, ENTRY))]
-    levels = ["0 0"]
-    for rise, fall in pulses:
-        levels += [f"{rise:.6g} 0", f"{rise + 1e-9:.6g} {supply}", f"{fall:.6g} {supply}", f"{fall + 1e-9:.6g} 0"]
+    # Check that this wake starts from the worst held state
+    time, held = held_record(folder / "worst_held.dat")
+    start = max(held_at(time, value, ACTIVE, worst_time) for value in held.values())
+    print(f"held_wake_worst_mv = {start * 1e3:.3f}")
+    if abs(start - worst) > max(HELD_MATCH * worst, 1e-3):
+        raise bench.BenchError(f"the held state at the worst-sleep wake is {start * 1e3:.2f} mV from active, "
+                               f"against {worst * 1e3:.2f} mV in the 30 us sleep")
+    wake(folder / "worst_wake.dat", worst_time, "worst")
+
+    # Wake again after a 20 ns sleep of the equalizer alone
+    print(f"power: 20 ns sleep, equalizer with code {code}", file=sys.stderr)
+    rise, fall = 1.0e-6, 1.0e-6 + ENTRY
+    levels = f"0 0 {rise:.6g} 0 {rise + 1e-9:.6g} {supply} {fall:.6g} {supply} {fall + 1e-9:.6g} 0"
     ties = bench.tie_lines("tc", [f"code_{bit}" for bit in range(5)], code)
-    short = ("Orceq wake after short sleeps\n" + bench.includes()
+    short = ("Orceq wake after a short sleep\n" + bench.includes()
              + circuits(("equalizer", "stage", "kbank")) + codes + SOURCES.replace("{vdd}", str(supply))
-             + SHORT.format(pwl=" ".join(levels), vdd=supply, ties=ties, end=pulses[-1][1] + 1.3e-6))
+             + SHORT.format(pwl=levels, ties=ties, end=f"{fall + WAKE_RECORD:.9g}"))
     bench.run(short, "wake_short", minutes=30)
-    time, value = differential(folder / "wake_short.dat")
-    for name, (rise, fall) in zip(("entry", "worst"), pulses):
-        span = time <= fall + WAKE_WINDOW[1] + 0.1e-6
-        wake = settle_time(time[span], value[span], fall, (fall + WAKE_WINDOW[0], fall + WAKE_WINDOW[1]))
-        print(f"wake_{name}_ns = {wake * 1e9:.3f}")
-        print(f"wake_ns = {wake * 1e9:.3f}")
+    wake(folder / "wake_short.dat", fall, "entry")
     return 0
 
 

@@ -31,3 +31,21 @@ def held_deviation(time, value, active, sleep):
     deviation = np.abs(value[asleep] - level)
     index = int(np.argmax(deviation))
     return float(deviation[index]), float(time[asleep][index])
+
+
+def held_at(time, value, active, moment):
+    """Return |value - active mean| at moment, interpolated between samples."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise ValueError("time and value must be equal-length records of 2 or more samples")
+    if not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
+        raise ValueError("record holds a non-finite value or time that does not rise")
+    if not time[0] <= active[0] < active[1] < moment <= time[-1]:
+        raise ValueError(f"active window and moment {moment:.4g} s are out of order or outside the record")
+
+    # take the active level
+    awake = (time >= active[0]) & (time <= active[1])
+    if np.count_nonzero(awake) < 2:
+        raise ValueError("fewer than 2 samples in the active window")
+    return float(abs(np.interp(moment, time, value) - value[awake].mean()))

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from orceq.held import held_deviation
+from orceq.held import held_at, held_deviation
 
 
 def record():
@@ -58,3 +58,30 @@ def test_garbled_record_fails():
         held_deviation(time, value, (0.5e-6, 1.5e-6), (2e-6, 9e-6))
     with pytest.raises(ValueError):
         held_deviation(time[:5], value, (0.5e-6, 1.5e-6), (2e-6, 9e-6))
+
+
+def test_held_at_reads_one_moment():
+    time, value = record()
+    value[time > 2e-6] = 0.70 - 0.01 * (time[time > 2e-6] - 2e-6) / 1e-6
+    assert held_at(time, value, (0.5e-6, 1.5e-6), 4e-6) == pytest.approx(0.02, abs=1e-9)
+    assert held_at(time, value, (0.5e-6, 1.5e-6), 6.5e-6) == pytest.approx(0.045, abs=1e-9)
+
+
+def test_held_at_interpolates_between_samples():
+    time = np.array([0, 1e-6, 2e-6, 3e-6])
+    value = np.array([0.7, 0.7, 0.7, 0.8])
+    assert held_at(time, value, (0, 2e-6), 2.25e-6) == pytest.approx(0.025, abs=1e-12)
+
+
+@pytest.mark.parametrize("active, moment", [((0.5e-6, 1.5e-6), 11e-6), ((0.5e-6, 1.5e-6), 1e-6), ((1.5e-6, 0.5e-6), 4e-6)])
+def test_held_at_bad_windows_fail(active, moment):
+    time, value = record()
+    with pytest.raises(ValueError):
+        held_at(time, value, active, moment)
+
+
+def test_held_at_garbled_record_fails():
+    time, value = record()
+    value[100] = np.inf
+    with pytest.raises(ValueError):
+        held_at(time, value, (0.5e-6, 1.5e-6), 4e-6)
