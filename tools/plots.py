@@ -64,12 +64,12 @@ def k_code_plot(folder, output):
 
 
 def wake_plot(folder, pd_fall, output):
-    """Differential output as pd falls after the 30 us sleep, whole and near its final value."""
-    time, value = read_waveform(folder / "wake.dat")
-    span = (time >= pd_fall - 0.1e-6) & (time <= pd_fall + 1.2e-6)
+    """Differential output as pd falls after the 30 us sleep, whole and near its final value (the power bench's window)."""
+    time, value = read_waveform(folder / "full_wake.dat")
+    span = (time >= pd_fall - 0.1e-6) & (time <= pd_fall + 0.8e-6)
     if span.sum() < 10:
-        raise ValueError("wake.dat does not reach the wake-up")
-    settled = value[(time >= pd_fall + 0.9e-6) & (time <= pd_fall + 1.2e-6)].mean()
+        raise ValueError("full_wake.dat does not reach the wake-up")
+    settled = value[(time >= pd_fall + 0.55e-6) & (time <= pd_fall + 0.75e-6)].mean()
     figure, panels = plt.subplots(1, 2, figsize=(8, 3.2))
     for axes, zoom in zip(panels, (False, True)):
         axes.plot((time[span] - pd_fall) * 1e9, value[span] * 1e3)
