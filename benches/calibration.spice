@@ -1,4 +1,9 @@
 * Power-on calibration of the reference and calibrator
+
+* Loosen the transient tolerance
+* Only the comparator decisions and the held code are read from this run, so it steps at
+* reltol 1e-3 and at most 0.25 ns. Gear integration stays as the sign-off header sets it.
+.option reltol=1e-3
 * supply from power-on
 vsup vdd 0 pwl(0 0 200n {vdd})
 vgnd vss 0 0
@@ -37,7 +42,8 @@ cdone cal_done vss 20f
 .control
 set num_threads=1
 save vdd cal_done code_0 code_1 code_2 code_3 code_4
-tran 50p 1u
+* Stop five clocks after cal_done rises near 781 ns
+tran 50p 820n 0 0.25n
 set wr_singlescale
 set wr_vecnames
 wrdata calibration.dat v(code_0) v(code_1) v(code_2) v(code_3) v(code_4) v(cal_done)
