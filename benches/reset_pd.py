@@ -7,13 +7,14 @@ import numpy as np
 from orceq import bench
 from orceq.datafile import DataError, read_wrdata
 
-# rst_n falls and rises under pd; pd falls 300 ns after the release
+# rst_n falls and rises under pd; pd falls 300 ns after the release, and the run stops
+# about five clocks after cal_done rises near 1076 ns
 ASSERT = 250e-9
 RELEASE = 300e-9
 PD_FALL = 600e-9
 EDGE = 1e-9
 CLOCK = 8e-9
-STOP = 1.2e-6
+STOP = 1.12e-6
 CODE_BITS = [f"code_{bit}" for bit in range(5)]
 
 # Replace the reset and pd sources
@@ -30,7 +31,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd rst_n pd cal_done code_0 code_1 code_2 code_3 code_4
-tran 50p 1.2u
+tran 50p 1.12u 0 0.25n
 wrdata reset_pd.dat v(vdd) v(rst_n) v(pd) v(cal_done) v(code_0) v(code_1) v(code_2) v(code_3) v(code_4)
 .endc
 .end
