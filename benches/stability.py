@@ -68,8 +68,6 @@ foreach setting {settings}
   * Inject voltage in both modes at once
   * 2 on the p side and 0 on the n side is the sum of the differential and common-mode
   * injections, so p - n of one run gives the differential loop and p + n the common mode.
-  * This separation is exact only for a symmetric stage: mode conversion in the extracted
-  * layout enters both loops, where separate runs per mode would leave it out.
   foreach s 1 2 3
     alter itp$s acmag=0
     alter itn$s acmag=0
