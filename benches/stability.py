@@ -24,15 +24,11 @@ def deck(stages):
     lines.append(f"""
 .control
 set num_threads=1
+op
+let supply = v(vdd)
 
-* Keep the stage constants and worst figures in a plot of their own
-setplot new
+* Keep the stage constants and worst figures in the operating-point plot
 set base = $curplot
-let supply = @vdd[dc]
-if supply < 0.5
-  echo "error: no supply voltage read"
-  quit 1
-end
 let delta = vector(3) * 0
 let kstep = vector(3) * 0
 let wp1 = vector(3) * 0
@@ -65,30 +61,50 @@ foreach setting {settings}
   let level = (floor(ccode / 16)) * supply
   alter vc4 dc = $&level
 
-  * Inject voltage in both modes at once
-  * 2 on the p side and 0 on the n side is the sum of the differential and common-mode
-  * injections, so p - n of one run gives the differential loop and p + n the common mode.
+  * Inject differential voltage
   foreach s 1 2 3
     alter itp$s acmag=0
     alter itn$s acmag=0
-    alter vtp$s acmag=2
+    alter vtp$s acmag=1
     alter vtp$s acphase=0
-    alter vtn$s acmag=0
+    alter vtn$s acmag=1
+    alter vtn$s acphase=180
   end
   ac dec 20 1e5 2e10
   set dv = $curplot
-  set cv = $curplot
 
-  * Inject current in both modes at once
+  * Inject differential current
   foreach s 1 2 3
     alter vtp$s acmag=0
     alter vtn$s acmag=0
-    alter itp$s acmag=2
+    alter itp$s acmag=1
     alter itp$s acphase=0
-    alter itn$s acmag=0
+    alter itn$s acmag=1
+    alter itn$s acphase=180
   end
   ac dec 20 1e5 2e10
   set di = $curplot
+
+  * Inject common-mode voltage
+  foreach s 1 2 3
+    alter itp$s acmag=0
+    alter itn$s acmag=0
+    alter vtp$s acmag=1
+    alter vtn$s acmag=1
+    alter vtn$s acphase=0
+  end
+  ac dec 20 1e5 2e10
+  set cv = $curplot
+
+  * Inject common-mode current
+  foreach s 1 2 3
+    alter vtp$s acmag=0
+    alter vtn$s acmag=0
+    alter itp$s acmag=1
+    alter itn$s acmag=1
+    alter itn$s acphase=0
+  end
+  ac dec 20 1e5 2e10
   set ci = $curplot
 
   foreach s 1 2 3
@@ -190,7 +206,7 @@ foreach setting {settings}
     echo "pole_ratio = $&pole_ratio"
     echo "pole_ratio_formula = $&pole_ratio_formula"
   end
-  destroy $dv $di
+  destroy $dv $di $cv $ci
 end
 
 * worst common-mode margin of each stage
