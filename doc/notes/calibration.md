@@ -1,6 +1,6 @@
 # Replica, comparator and trim bench: design failures met
 
-Figures in this note come from the trim and comparator benches and from plain ngspice probe decks, all on the schematic (transistor netlists with estimated wire loads, no layout).
+Figures in this note come from the trim and comparator benches and from plain ngspice probe decks, all on the schematic (transistor netlists with estimated wire loads, no layout), except the power bench times in the last section. Each section names its runs.
 
 ## Comparator loading and kickback
 
@@ -12,13 +12,15 @@ The latch fires about 3.5 ns after the strobe (an rppd and cap_cmim delay), when
 
 The first latch behind the preamplifier was the clocked StrongARM pair. Its channel formed at every strobe and kicked the preamplifier outputs by 0.1 to 0.2 V, depending on each output's own level, so at fast the kick reversed a 38 mV preamplifier output and an input 8.8 mV below the threshold read as above. A second pair that stays biased, with a regenerative PMOS load precharged by the delayed strobe, forms no channel at the strobe and fixed it.
 
+The figures of this section come from probe decks of the replica and comparator at the corners named, run while the sampling comparator was designed and before commit 2119b1f committed it (text written at d8fc48d). The decks were not committed and are not rerun.
+
 ## Stage branches against the replica
 
-At the 100 m k codes the disabled unit branches of each k bank still load the T node. Their bottom plates float on the off switches' junction and overlap capacitance, which is a capacitive path in series with the branch resistor. Stage 3 at k code 2 reads wp1 of 221 to 236 MHz against 120 MHz, and its T-node capacitance at 1 MHz is 1.53 pF against 1.14 pF for the enabled branch alone. With every k weight enabled, stage 3 reads −4.4% and stage 1 −0.7% at slow.
+At the 100 m k codes the disabled unit branches of each k bank still load the T node. Their bottom plates float on the off switches' junction and overlap capacitance, which is a capacitive path in series with the branch resistor. Stage 3 at k code 2 reads wp1 of 221 to 236 MHz against 120 MHz, and its T-node capacitance at 1 MHz is 1.53 pF against 1.14 pF for the enabled branch alone. With every k weight enabled, stage 3 reads −4.4% and stage 1 −0.7% at slow. Stage 3's wp1 is wp1_stage3_mhz of the trim bench at tt, slow and fast at commit e728553. The T-node capacitances and the readings with every k weight enabled, here and in the next paragraph, come from variants of that bench that were not committed, run before commit d8fc48d.
 
 The switch width scales with 1/RT, so its junction share of C scales with wp1. Stage 2 and 3 therefore carry more parasitic capacitance than the replica and read 1.6 to 4.4% low, and stage 1 less.
 
-The wp1 row is the pole of the enabled shunt branch, so the k bank is three `shunt_branch` subcircuits, and the trim bench drives the enabled branches alone. The disabled branches' load on the T node is real and stays in every stage response, where the flatness, boost and eye rows see it. To centre the stages on the replica, each stage's unit capacitor is sized below 1/(2π·wp1·RT) by the parasitic share measured at tt (0.6%, 2.6% and 3.3% in stages 1, 2 and 3). The trim bench then reads −1.3 to +1.4% over the corners, against −4.3 to −0.2% before, and stage 3 stays inside ±5% over the 10 mismatch samples (−2.4% worst, against −5.4% before).
+The wp1 row is the pole of the enabled shunt branch, so the k bank is three `shunt_branch` subcircuits, and the trim bench drives the enabled branches alone. The disabled branches' load on the T node is real and stays in every stage response, where the flatness, boost and eye rows see it. To centre the stages on the replica, each stage's unit capacitor is sized below 1/(2π·wp1·RT) by the parasitic share measured at tt (0.6%, 2.6% and 3.3% in stages 1, 2 and 3). The trim bench then reads −1.3 to +1.4% over the corners, against −4.3 to −0.2% before, and stage 3 stays inside ±5% over the 10 mismatch samples (−2.4% worst, against −5.4% before). The shares and the figures before come from the trim bench at tt, slow and fast, with its 10 mismatch samples at tt, at commit fb149b4, and the figures after from the same runs at commit 0a93b31.
 
 ## Disabled k branches and the capacitor range
 
@@ -33,7 +35,7 @@ Each capacitor of the bank now has its own switch, as wide as its share of the u
 
 At tt stage 3's Cd falls from 0.40 pF to 0.14 pF at k code 1 and its pole rises from 632 MHz to 2.4 GHz. At fast (85 C) an off switch leaks enough at 4 MHz that stage 1's disabled load no longer reads as a series R-C, so its printed pole (tens of MHz) is the leakage and not a capacitance.
 
-These figures come from `signoff sim signoff/orceq.toml trim` on the schematic (transistor netlists with estimated wire loads, no layout), runs build/so_s1 (before) and build/so_s2, so_s4 and so_s5 (after).
+These figures come from `signoff sim signoff/orceq.toml trim` on the schematic (transistor netlists with estimated wire loads, no layout), runs build/so_s1 (before, on the shared bottom plates of commit b8eead1) and build/so_s2, so_s4 and so_s5 (after, at commit c8d0877), written at 8456a1e.
 
 | Figure, worst over k codes 1 to 7 | tt | slow | fast |
 |---|---|---|---|
@@ -43,11 +45,11 @@ These figures come from `signoff sim signoff/orceq.toml trim` on the schematic (
 
 ## Range
 
-The trim bench reads SIGNOFF_RCSCALE (default 1), which scales rppd's sheet resistance after the corner header, so every RT unit and the replica resistor move together. The rows trim_code_rc_spread and wp1_rc_spread_stage1 to 3 set it to 0.7 and 1.3 at tt. The code lands on 29 at 0.7 and on 2 at 1.3, and wp1 stays within −0.7 to +1.2% at every k code. Stacked on the slow or fast corner's own RC the scale leaves the code range (0 at slow and 1.3, 31 at fast and 0.7, −12% and +19% of wp1), which is outside the specification's ±30%.
+The trim bench reads SIGNOFF_RCSCALE (default 1), which scales rppd's sheet resistance after the corner header, so every RT unit and the replica resistor move together. The rows trim_code_rc_spread and wp1_rc_spread_stage1 to 3 set it to 0.7 and 1.3 at tt. The code lands on 29 at 0.7 and on 2 at 1.3, and wp1 stays within −0.7 to +1.2% at every k code. Stacked on the slow or fast corner's own RC the scale leaves the code range (0 at slow and 1.3, 31 at fast and 0.7, −12% and +19% of wp1), which is outside the specification's ±30%. These figures come from the trim bench with SIGNOFF_RCSCALE at 0.7 and 1.3, at tt and stacked at slow and fast, at commit c8d0877 on the schematic (text written at 8456a1e). Their run folders were not recorded.
 
 ## Drift across temperature
 
-The trim_drift bench runs the trim bench with `--drift`. It calibrates at 0 or 85 C, then reads every k code at that temperature and again at the other end with the code held (drift_wp1_errorN_pct). The rows wp1_drift_stage1 to 3 run it at both ends for each corner's process and supply. Run build/so_s6 (`signoff sim signoff/orceq.toml trim_drift --corner tt,slow,fast`, schematic) gave the worst over k codes below.
+The trim_drift bench runs the trim bench with `--drift`. It calibrates at 0 or 85 C, then reads every k code at that temperature and again at the other end with the code held (drift_wp1_errorN_pct). The rows wp1_drift_stage1 to 3 run it at both ends for each corner's process and supply. Run build/so_s6 (`signoff sim signoff/orceq.toml trim_drift --corner tt,slow,fast` at commit c8d0877, schematic) gave the worst over k codes below.
 
 | Calibrated at | tt code, wp1 at the other end | slow | fast |
 |---|---|---|---|
@@ -58,4 +60,4 @@ wp1 falls by about 2.4% from 0 to 85 C with the code held, because rppd and cap_
 
 ## Simulation time of the segment gates
 
-With one AND cell per segment in every bank (90 in the equalizer), a 9.5 µs transient of the equalizer alone took 24.8 s against 9.9 s without the cells (schematic, `signoff sim --schematic` of a probe bench, not committed), and the power bench, slowed also by the extraction of the drawn op-amp that landed at the same time, went from about 4 to 17 minutes a corner. The gates depend only on the code bit and the branch enable, which both halves of a stage share, so each stage now has one set of 15 gates (kgates in circuit/kbank.spice) that drives both halves. The switches and the figures of the trim bench are unchanged.
+With one AND cell per segment in every bank (90 in the equalizer), a 9.5 µs transient of the equalizer alone took 24.8 s against 9.9 s without the cells (schematic, `signoff sim --schematic` of a probe bench, not committed, run before commit 99feea4), and the power bench, slowed also by the extraction of the drawn op-amp that landed at the same time, went from about 4 to 17 minutes a corner (run not recorded, written at 6e8d621, the slower runs with the extracted op-amp and CMFB). The gates depend only on the code bit and the branch enable, which both halves of a stage share, so each stage now has one set of 15 gates (kgates in circuit/kbank.spice) that drives both halves. The switches and the figures of the trim bench are unchanged.
