@@ -2,7 +2,7 @@
 
 `make crossings` runs the shortest bench of each block (stability, trim, startup, holdcm and follower) at the crossings of the specification's ranges that the three locked corners leave out. The supply and temperature crossings are the locked slow and fast corners with `--at`. The passives against process take the corners of benches/crossings.toml, a configuration that includes signoff/orceq.toml and adds four corners, and that CI never runs. The mismatch samples are left out (`--samples 0`). Each crossing writes its log to build/crossings/NAME.log.
 
-The figures below come from one run of each crossing at commit 043552a, the circuit of the signoff run in the README, with the drawn op-amp and CMFB simulated from their extraction and everything else from the schematic. The crossings were run in parallel with the `signoff sim` command of `make crossings` (`--samples 0`, one job each), with their logs in build/crossings/NAME.log. A first run on an earlier circuit (before the banks changed and before the op-amp was drawn) found the closed-loop pole short at slow_temp_85 (0.899) and tt_wcs (0.969); both now clear it.
+The figures below come from one run of each crossing at commit 043552a, the circuit of the signoff run in the README, with the drawn op-amp and CMFB simulated from their extraction and everything else from the schematic. The crossings were run in parallel with the `signoff sim` command of `make crossings` (`--samples 0`, one job each), with their logs in build/crossings/NAME.log. A first run on an earlier circuit (before the banks changed and before the op-amp was drawn) found the closed-loop pole short at slow_temp_85 (0.899) and tt_wcs (0.969), and both now clear it. That run was `make crossings` on the schematic with the circuit of commit 68659f7, written at 3a2de63.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
