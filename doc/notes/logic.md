@@ -4,7 +4,7 @@ The calibration logic (rtl/cal_sar.sv) is checked by a self-checking bench in Ic
 
 ## Logic bench
 
-The bench drives the logic through the calibrator's own clock gate, built from the kit's cell models as circuit/calibrator.spice wires it: a NOR2 of pd and cal_done enables a NAND2 on the clk pin, and an inverter after it gives the logic clock (rtl/clock_gate.v). The cell models carry zero delays in their specify blocks, so the three cells take their delays from an SDF that OpenSTA writes for rtl/clock_gate.v (flow/gate_sdf.tcl) at the typical library for the RTL run and at the slow and fast libraries for the gate-level runs. The logic clock follows the pin by 0.10 ns at typical, and pd reaches it through the gate in 0.26 ns at slow. The gate-level runs simulate the flow's 6_final.v with the delays that OpenSTA writes from its SPEF.
+The bench drives the logic through the calibrator's own clock gate, built from the kit's cell models as circuit/calibrator.spice wires it: a NOR2 of pd and cal_done enables a NAND2 on the clk pin, and an inverter after it gives the logic clock (rtl/clock_gate.v). The cell models carry zero delays in their specify blocks, so the three cells take their delays from an SDF that OpenSTA writes for rtl/clock_gate.v (flow/gate_sdf.tcl) at the typical library for the RTL run and at the slow and fast libraries for the gate-level runs. The logic clock follows the pin by 0.10 ns at typical, and pd reaches it through the gate in 0.26 ns at slow (delays of OpenSTA's SDF for the gate, run not recorded, written at 398f110). The gate-level runs simulate the flow's 6_final.v with the delays that OpenSTA writes from its SPEF.
 
 A model of the replica and comparator answers each strobe with the decision that rounds to the nearest code. These are the cases:
 
@@ -24,7 +24,7 @@ Every case with a pd pulse runs once through the gate and once with the gate hel
 
 ## Figures
 
-These come from `signoff sim signoff/orceq.toml logic --out build/sim_logic` and `signoff sim signoff/orceq.toml flow --out build/sim_flow` at commit b719daf. The calibration deck of the whole macro runs this RTL through d_cosim, and `signoff sim signoff/orceq.toml trim --corner tt --samples 0` at the same commit still calibrates to code 12 on the schematic.
+These come from `signoff sim signoff/orceq.toml logic --out build/sim_logic` and `signoff sim signoff/orceq.toml flow --out build/sim_flow` at commit b719daf, which simulate the RTL and the flow's gate-level netlist with OpenSTA's delays and no transistors. The calibration deck of the whole macro runs this RTL through d_cosim, and `signoff sim signoff/orceq.toml trim --corner tt --samples 0` at the same commit still calibrates to code 12 on the schematic.
 
 | Run | Searches | Failures | Unknown outputs | Starts after 41 clocks (in the release sweep) |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ The flow routed with no violation. With the 5% derate, setup slack is 2.836 ns a
 
 Every input is timed against the logic clock with a maximum input delay of 1.6 ns and a minimum of 0.4 ns. rst_n and pd are asynchronous, but timing them from an edge reports the recovery and removal checks at the clear pins. Outputs have a maximum output delay of 1.6 ns and a minimum of 0.
 
-cal_done closes the clock gate, so it has an output delay of its own: half a period plus the gate's three cells at slow (4.3 ns). It is launched by a rising edge and must settle while clk is still high. It then only ends that last pulse early, and the whole low phase is margin before the next rising edge, which an enable still falling would cut into a runt. The shortened last pulse is about 1.1 ns wide at slow, against a minimum pulse width of about 0.2 ns in the kit's flip-flops at the clock tree's slew.
+cal_done closes the clock gate, so it has an output delay of its own: half a period plus the gate's three cells at slow (4.3 ns). It is launched by a rising edge and must settle while clk is still high. It then only ends that last pulse early, and the whole low phase is margin before the next rising edge, which an enable still falling would cut into a runt. The shortened last pulse is about 1.1 ns wide at slow, against a minimum pulse width of about 0.2 ns in the kit's flip-flops at the clock tree's slew (run not recorded, written at 398f110).
 
 ## Sequencer clear fed back from cal_done
 
@@ -46,11 +46,11 @@ The first cut cleared the sequencer with rst_n and (pd and not cal_done). Becaus
 
 ## Outputs unknown under pd from time zero
 
-With the calibrator's gate in the bench, rst_n low and pd high from time zero left rep_rst, rep_chg and cmp_clk unknown until the first clock (40 ns in the review's bench), and with rst_n held by its declaration code and cal_done as well. The clears were continuous assignments, and a net that is low from time zero gives the always_ff blocks no negative edge. pd closes the gate, so no clock edge cleared them either. A bare NAND model of the gate had hidden this, because its start-up edge cleared the sequencer. The clears are now made in always_comb, which runs once at time zero after every always_ff has started, so the registers clear with no clock edge. The netlist is unchanged. The bench now holds rst_n low and pd high from their declarations, which gives no event at time zero, and samples every output from time zero. With main's RTL before this change, the same bench counts 11 unknown outputs and 20 failures in the RTL run.
+With the calibrator's gate in the bench, rst_n low and pd high from time zero left rep_rst, rep_chg and cmp_clk unknown until the first clock (40 ns in the bench of design review R32, run not recorded), and with rst_n held by its declaration code and cal_done as well. The clears were continuous assignments, and a net that is low from time zero gives the always_ff blocks no negative edge. pd closes the gate, so no clock edge cleared them either. A bare NAND model of the gate had hidden this, because its start-up edge cleared the sequencer. The clears are now made in always_comb, which runs once at time zero after every always_ff has started, so the registers clear with no clock edge. The netlist is unchanged. The bench now holds rst_n low and pd high from their declarations, which gives no event at time zero, and samples every output from time zero. With main's RTL before this change, the same bench counts 11 unknown outputs and 20 failures in the RTL run (the logic bench of commit 12e8356 on the RTL before commit 5e3d2f6, a pairing that was not committed, run before 398f110).
 
 ## Extra clock edge from the clock gate
 
-The gate passes a rising edge when pd falls while the pin is high, and cuts the high phase short when pd rises. In RTL the sequencer clear releases at once, and the logic always takes that edge. In the gate-level netlist the edge reaches the registers through the clock tree while pd reaches the clears through its input buffer, so the logic takes it or not, and the search starts 40 or 41 clocks after the release. Only the least significant bit of the wait counter changes on the first edge after a release, so a runt there cannot corrupt the wait, and the code is complete one clock before cal_done rises. The same race leaves runt pulses of about 0.3 ns on rep_chg and cmp_clk as pd rises. The replica is off by then, and every search begins with a clock of replica reset, so the bench does not judge a pulse that starts within the settling time of a stop.
+The gate passes a rising edge when pd falls while the pin is high, and cuts the high phase short when pd rises. In RTL the sequencer clear releases at once, and the logic always takes that edge. In the gate-level netlist the edge reaches the registers through the clock tree while pd reaches the clears through its input buffer, so the logic takes it or not, and the search starts 40 or 41 clocks after the release. Only the least significant bit of the wait counter changes on the first edge after a release, so a runt there cannot corrupt the wait, and the code is complete one clock before cal_done rises. The same race leaves runt pulses of about 0.3 ns on rep_chg and cmp_clk as pd rises (run not recorded, written at 398f110). The replica is off by then, and every search begins with a clock of replica reset, so the bench does not judge a pulse that starts within the settling time of a stop.
 
 ## Release close to a clock edge
 
@@ -58,7 +58,7 @@ A release of rst_n or pd within the input and clock tree delays of an edge is se
 
 ## Reset released under power-down on transistors
 
-The reset_pd bench (`signoff sim signoff/orceq.toml reset_pd --corner tt`, then slow and fast, on the schematic) runs the power-on calibration deck with rst_n low from 250 to 300 ns while pd is high, pd falling at 600 ns and the clock running throughout. cal_done stayed low while pd was high and rose 59.5 to 59.6 clocks after pd fell, with codes 12 (tt), 4 (slow) and 21 (fast), equal to a power-on calibration at each corner. A first cut held rst_n low from time zero and no search ran: that reset reaches Icarus through d_cosim as no event, the power-on deck clears the registers only through clock edges during reset, and pd stops those edges. The kit's flip-flops clear on the level, so this is a trap of the model, not of the gates; rst_n in the bench now falls after the supply settles. No extracted run, mismatch sample or other pd timing was run. The reset_pd bench has not been rerun since the clears moved into always_comb.
+The reset_pd bench (`signoff sim signoff/orceq.toml reset_pd --corner tt`, then slow and fast, at commit 1644b63 on the schematic, since it simulates the reference, calibrator and replica alone) runs the power-on calibration deck with rst_n low from 250 to 300 ns while pd is high, pd falling at 600 ns and the clock running throughout. cal_done stayed low while pd was high and rose 59.5 to 59.6 clocks after pd fell, with codes 12 (tt), 4 (slow) and 21 (fast), equal to a power-on calibration at each corner. A first cut held rst_n low from time zero and no search ran: that reset reaches Icarus through d_cosim as no event, the power-on deck clears the registers only through clock edges during reset, and pd stops those edges. The kit's flip-flops clear on the level, so this is a trap of the model, not of the gates; rst_n in the bench now falls after the supply settles. No extracted run, mismatch sample or other pd timing was run. The reset_pd bench has not been rerun since the clears moved into always_comb.
 
 ## Tool traps
 
