@@ -1,6 +1,6 @@
 # Loop benches
 
-The tables below come from `signoff sim` runs of each bench on the schematic, with the circuit of the commit that split the op-amp and CMFB into full and quarter cells, before the equalizer's unit capacitors were re-trimmed and before the drawn op-amp and CMFB were simulated from their extraction. The last section gives the first runs on the extraction.
+The tables and figures below come from `signoff sim` runs of each bench at tt, slow and fast on the schematic, with the circuit of commit 68659f7, which split the op-amp and CMFB into full and quarter cells, before the equalizer's unit capacitors were re-trimmed (commit c8d0877) and before the drawn op-amp and CMFB were simulated from their extraction (commit 60e6559). The benches are those committed at 291e885, and the note was written at 3a2de63. The last section gives the first runs on the extraction.
 
 ## Stage loops
 
@@ -50,4 +50,4 @@ The comparator bench follows its ten decisions at 1 and 4 mV with a rising and t
 
 ## First runs on the extracted op-amp and CMFB
 
-With the layout keys set, opamp and cmfb (stages 2 and 3) are simulated from their extraction and the quarter cells stay schematic. At tt the op-amp bench gives gbw_ghz 2.71 to 2.72 GHz, DC gain 36.8 dB or more, every tail at least 60.7 mV out of triode, and the lowest own phase margin 49.6°. The input capacitance of the extracted size-1 op-amp is 55.4 fF a side, above the 50 fF row, so that row fails at tt on the extraction. The stability bench gives a worst differential margin of 49.6°, a worst common-mode margin of 52.0° and a closed-loop pole ratio of 1.314 or more. The follower's phase margin is 51.2°. All of these are at tt; the slow and fast corners and the crossings were not run on the extraction.
+With the layout keys set, opamp and cmfb (stages 2 and 3) are simulated from their extraction and the quarter cells stay schematic. At tt the op-amp bench gives gbw_ghz 2.71 to 2.72 GHz, DC gain 36.8 dB or more, every tail at least 60.7 mV out of triode, and the lowest own phase margin 49.6°. The input capacitance of the extracted size-1 op-amp is 55.4 fF a side, above the 50 fF row, so that row fails at tt on the extraction. The stability bench gives a worst differential margin of 49.6°, a worst common-mode margin of 52.0° and a closed-loop pole ratio of 1.314 or more. The follower's phase margin is 51.2°. All of these are at tt, from the op-amp, stability and follower benches on the circuit of commit 291e885 (text written at 3a2de63 and 215fb0f). The slow and fast corners and the crossings were not run on the extraction.
