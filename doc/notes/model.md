@@ -28,7 +28,7 @@ The model bench (`signoff sim signoff/orceq.toml model --corner X`) first runs t
 - Ri, Ra, Rb and Cf from a copy of the stage's passives at 1 MHz, and cs and ct from the same copy with the summing or T node driven.
 - Every weight of the stage's shunt branch, enabled at codes 0 and 31 and disabled, driven at its T node from 1 MHz to 300 MHz. One set of unit values (rt, cpt, cfix, cstep, tsw, cjr, rleak, ctop) is fitted to the nine curves at once.
 
-The branches and passives are driven against a copy of vcm's DC level that carries no AC. Their drives return current into vcm, and a drive referenced to vcm itself was moved by all the others (a fit error of up to 29% at tt before the change).
+The branches and passives are driven against a copy of vcm's DC level that carries no AC. Their drives return current into vcm, and a drive referenced to vcm itself was moved by all the others (a fit error of up to 29% at tt before the change, from a version of the model bench that was not committed, run before commit bce511b).
 
 The bench writes the three cards to stage_cards.spice in its run folder. It then runs one deck for each capacitor code (0, the calibrated code and 31), which holds three transistor equalizers and three model chains at k codes 0, 2 and 7 in every stage. One AC sweep per deck, from 0.99 MHz to exactly 62.5 MHz at 20 points a decade, gives both figures of each point. The gain error is the difference of the three-stage gains at 62.5 MHz and is printed as `gain_error_db` once for each point. The phase error is the largest difference of the three-stage phases from 1 MHz to 62.5 MHz.
 
@@ -66,13 +66,13 @@ The error grows with boost and code, and the model reads high at every point. Th
 
 ## Design failures met
 
-**Shunt branch read as a plain series RC.** A series RC fitted at the boost pole put the three-stage gain 1.2 dB below the transistors at typical. The RT resistors of stage 1 are long rppd strips whose substrate capacitance turns the branch into an RC line above about 10 MHz, and the disabled branches of a code load the T node through their floating bottom plates. The model carries RT's substrate capacitance and the disabled branches' parts.
+**Shunt branch read as a plain series RC.** A series RC fitted at the boost pole put the three-stage gain 1.2 dB below the transistors at typical. The RT resistors of stage 1 are long rppd strips whose substrate capacitance turns the branch into an RC line above about 10 MHz, and the disabled branches of a code load the T node through their floating bottom plates. The model carries RT's substrate capacitance and the disabled branches' parts. The 1.2 dB comes from the model bench of commit 7327ef7 at tt, model against the schematic, before commit 7603edd.
 
-**Branch driven against vcm.** The branch current returns through vss, so a drive referenced to vcm put the generator's output impedance in series and showed a resonance near 30 MHz. With the nine branches of each stage in one deck the same coupling set a fit error of 29%. Every branch and passive drive now refers to a copy of vcm's DC level with no AC on it.
+**Branch driven against vcm.** The branch current returns through vss, so a drive referenced to vcm put the generator's output impedance in series and showed a resonance near 30 MHz (the model bench of commit 7327ef7 at tt, model against the schematic). With the nine branches of each stage in one deck the same coupling set a fit error of 29%, in a version of the model bench that was not committed, run before commit bce511b. Every branch and passive drive now refers to a copy of vcm's DC level with no AC on it.
 
 **Unit values that trade against each other.** A top-node load in proportion to the weight and the junctions of the off parts give the same admittance at every code, so the first fit returned a different split on every start. The top-node load is one value for every weight (the hold switches do not scale), which makes the fit unique. A free Levenberg-Marquardt fit also drove the switch resistance to zero and traded it against the leakage, so every value is now held within a decade of its start from the drawn RT and Cn (the leakage and the junction ratio within four).
 
-**Junction ratio of stage 1.** Stage 1's switches are small against its capacitors (the switch width follows 1/RT), so its junction ratio is about 0.005 against 0.02 in stages 2 and 3. A start of 0.1 held within a decade left the fit at its bound with a 49% error. The junction ratio may now move four decades.
+**Junction ratio of stage 1.** Stage 1's switches are small against its capacitors (the switch width follows 1/RT), so its junction ratio is about 0.005 against 0.02 in stages 2 and 3. A start of 0.1 held within a decade left the fit at its bound with a 49% error (a version of the model bench that was not committed, run before commit bce511b). The junction ratio may now move four decades.
 
 **Loads returned to vcm.** Next-stage loads tied to vcm pulled the generator down, and the operating point had every output low. They return to the follower instead.
 
