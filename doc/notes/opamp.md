@@ -29,6 +29,8 @@ Run `signoff sim signoff/orceq.toml opamp_ol --corner tt` (also slow and fast) f
 
 Equalizer supply current at typical with stage 1 at size 0.27: 7.6 mA (10.3 mA with every stage at size 1). At slow the closed-loop pole wt/NG at the top k code is 187 MHz in stage 2 (2·wp1 = 180 MHz) and 246 MHz in stage 3 (240 MHz), so both stages clear it with little room.
 
+The table comes from the opamp_ol and stability benches at tt, slow and fast at commit 99b4d6f, on the schematic. The closed-loop pole figures at slow come from the stability bench at slow at commit 6fe0269 (text written at 781cd6b), and the equalizer supply currents are a run not recorded, written at 99b4d6f.
+
 ## Stability bench
 
 The stage netlist is split into `stage_network` (input resistors, T-network, k banks, Cf, holds, wire loads) and `stage`, which adds the op-amp and CMFB. The stability bench builds each stage from `stage_network`, `opamp` and `cmfb` with the loop opened between the op-amp outputs and the network, and injects voltage and current there (Middlebrook double injection), differentially and in common mode. Stage 1 is loaded by a full stage 2, stage 2 by a full stage 3, and stage 3 by 0.5 pF per side. All three stages run in one circuit and share the four analyses of each code setting.
@@ -47,13 +49,15 @@ The margin is the angle between the loop gain and −180° at each 0 dB crossing
 
 **Common-mode offset of up to 105 mV at fast.** A CMFB pair with a lower gain (4 µm by 0.5 µm) left the mirrors' systematic imbalance uncorrected. The 8 µm pair keeps the output common mode within 5 to 18 mV of vcm across the corners.
 
-**Held common mode pulled down in power-down.** With pd high the off output sinks (176 µm at L = 0.5 µm, gate at 0 V) leaked about 3 µA each out of the held outputs at fast, against 0.26 µA into them from the off output PMOS. The 170 kOhm generator then held vcm at 31 mV, and the op-amp tails and the CMFB tail (also L = 0.5 µm, the kit's leakiest length) drew 7.3 µA more from vdd. A plain stack (head and foot switches, off) cut the net leakage to 0.11 µA, still about 19 mV at fast, because the off head switch leaves its node only 38 mV below vdd. Joining head and foot in power-down puts both near 0.72 V, so each off output device sees its gate about 0.6 V beyond cut-off: the net leakage into the held nodes is 3 nA at fast.
+The figures before each of these five fixes come from the opamp_ol and stability benches on intermediate circuits of the rework that were not committed, and the figures after them from the same benches at commit 6fe0269, all on the schematic (text written at 781cd6b).
 
-**Stage 2 at size 0.48 short of its closed-loop bandwidth.** Scaling the whole op-amp to 1.6 mA keeps gm1/Cc, but the second stage then gains less into stage 3's input, so |A|·f at 200 MHz fell to 1.46 GHz and wt/NG at the top k code to 130 MHz at slow (166 MHz at typical) against 2·wp1 = 180 MHz. Stage 2 is back at size 1; a smaller stage 2 needs the output stage kept at full size with a smaller first stage.
+**Held common mode pulled down in power-down.** With pd high the off output sinks (176 µm at L = 0.5 µm, gate at 0 V) leaked about 3 µA each out of the held outputs at fast, against 0.26 µA into them from the off output PMOS. The 170 kOhm generator then held vcm at 31 mV, and the op-amp tails and the CMFB tail (also L = 0.5 µm, the kit's leakiest length) drew 7.3 µA more from vdd. A plain stack (head and foot switches, off) cut the net leakage to 0.11 µA, still about 19 mV at fast, because the off head switch leaves its node only 38 mV below vdd. Joining head and foot in power-down puts both near 0.72 V, so each off output device sees its gate about 0.6 V beyond cut-off: the net leakage into the held nodes is 3 nA at fast. These are plain operating points of the reference and equalizer with pd high, on the schematic before and at commit 96c867c, which were not committed.
+
+**Stage 2 at size 0.48 short of its closed-loop bandwidth.** Scaling the whole op-amp to 1.6 mA keeps gm1/Cc, but the second stage then gains less into stage 3's input, so |A|·f at 200 MHz fell to 1.46 GHz and wt/NG at the top k code to 130 MHz at slow (166 MHz at typical) against 2·wp1 = 180 MHz. Stage 2 is back at size 1; a smaller stage 2 needs the output stage kept at full size with a smaller first stage. These figures come from the opamp_ol and stability benches with stage 2 at size 0.48, a circuit that was not committed, run before commit 99b4d6f.
 
 ## Power-down
 
-Plain operating points with pd high and low, reference and vcm generator with the full equalizer (every stage's outputs, series-capacitor nodes and k-bank nodes held), k at code 0b101/0b100/0b010, capacitor code 0.
+Plain operating points with pd high and low, reference and vcm generator with the full equalizer (every stage's outputs, series-capacitor nodes and k-bank nodes held), k at code 0b101/0b100/0b010, capacitor code 0. They ran on the schematic of commit 99b4d6f and were not committed or rerun.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -67,12 +71,12 @@ Every held node sits within 1 µV of vcm. At fast the held vcm is 41 mV below th
 
 ## Open points of the first cut
 
-- The current is 4.69 mA at fast, because the constant-gm reference gives more current there. The budget is set at typical only.
-- The linear output swing has no bench yet. A DC sweep of a full stage 3 at k code 0 into 0.5 pF per side, run once outside signoff, showed the incremental gain falling from 0.983 at zero to 0.978 at ±0.3 V per side at tt, and from 0.986 to 0.976 at slow. The output PMOS Vsd at the swing peak is not printed yet.
+- The current is 4.69 mA at fast (opamp_ol at fast at commit 6fe0269), because the constant-gm reference gives more current there. The budget is set at typical only.
+- The linear output swing has no bench yet. A DC sweep of a full stage 3 at k code 0 into 0.5 pF per side, run once outside signoff and not committed (before commit f27b600), showed the incremental gain falling from 0.983 at zero to 0.978 at ±0.3 V per side at tt, and from 0.986 to 0.976 at slow. The output PMOS Vsd at the swing peak is not printed yet.
 - Stage 2 still uses the stage-3 size (see the failures above).
-- At k code 0 the k bank still loads the T node with about 0.3 pF through RT, because each floating bottom plate carries the branch switch's drain junction and the enabled segment switches' gate capacitance. The feedback factor of stage 3 falls from 0.5 to about 0.26 at 300 MHz, which lowers the loop crossover and the closed-loop bandwidth at code 0.
+- At k code 0 the k bank still loads the T node with about 0.3 pF through RT, because each floating bottom plate carries the branch switch's drain junction and the enabled segment switches' gate capacitance. The feedback factor of stage 3 falls from 0.5 to about 0.26 at 300 MHz, which lowers the loop crossover and the closed-loop bandwidth at code 0 (run not recorded, written at 781cd6b).
 
-**Held common mode 21.8 mV from the active one at slow (first cut).** The power bench (schematic, 30 µs sleep) reads the held common mode 12.1, 21.8 and 19.1 mV from the active one at tt, slow and fast, against the project's 20 mV. In power-down every node sits at the generator's voltage, but while active the quarter-size stage-1 op-amp holds its output common mode 17 mV below vcm at slow, because its scaled CMFB leaves more systematic offset, and the vcm follower adds 4.6 mV. Moving the follower's mirror onto its head switch took the figure from 23.0 to 21.8 mV. The remaining step is a stage-1 CMFB kept at full gain while the op-amp is scaled, or a larger stage-1 size; the row stays in signoff/pending until then.
+**Held common mode 21.8 mV from the active one at slow (first cut).** The power bench (schematic, 30 µs sleep) reads the held common mode 12.1, 21.8 and 19.1 mV from the active one at tt, slow and fast, against the project's 20 mV (the schematic sweep of commit 776cdf7). In power-down every node sits at the generator's voltage, but while active the quarter-size stage-1 op-amp holds its output common mode 17 mV below vcm at slow, because its scaled CMFB leaves more systematic offset, and the vcm follower adds 4.6 mV. Moving the follower's mirror onto its head switch took the figure from 23.0 to 21.8 mV. The stage-1 and follower offsets and the 23.0 mV before commit 24dfd11 are a run not recorded, written at 8f6c9be. The remaining step is a stage-1 CMFB kept at full gain while the op-amp is scaled, or a larger stage-1 size; the row stays in signoff/pending until then.
 
 ## Cells without a size parameter
 
@@ -80,13 +84,13 @@ The size parameter multiplied each finger's width with a fixed finger count, so 
 
 The cell split moved three figures, each mended as follows.
 
-**Output common-mode offset across the corners.** With the CMFB half-tail at 5 bias units against a load demand of about 5.2, the output common mode sat 15 mV below vcm at slow and 17 mV above it at fast, because the cross-coupled pair (at 0.2 µm) did not track the output devices (at 0.13 µm) that set its current. The pair is now at the output devices' length, and the CMFB tail at 10.5 units (21 fingers of 2 µm on a diode of two). The holdcm bench gives −4.9 to +10.1 mV over the three corners.
+**Output common-mode offset across the corners.** With the CMFB half-tail at 5 bias units against a load demand of about 5.2, the output common mode sat 15 mV below vcm at slow and 17 mV above it at fast, because the cross-coupled pair (at 0.2 µm) did not track the output devices (at 0.13 µm) that set its current (holdcm bench at slow and fast at commit 68659f7, schematic). The pair is now at the output devices' length, and the CMFB tail at 10.5 units (21 fingers of 2 µm on a diode of two). The holdcm bench gives −4.9 to +10.1 mV over the three corners.
 
-**|A|·f at 200 MHz of 1.67 GHz at slow.** The tail's unit fingers now match the diode's, which lowered the tail current that the wider fingers of the first cut had carried. The Miller capacitor was recut from 85 to 45 fF, which gives 2.13 GHz at slow and raised the own margin, since the nulling zero moves with it.
+**|A|·f at 200 MHz of 1.67 GHz at slow.** The tail's unit fingers now match the diode's, which lowered the tail current that the wider fingers of the first cut had carried. The Miller capacitor was recut from 85 to 45 fF, which gives 2.13 GHz at slow and raised the own margin, since the nulling zero moves with it. The 1.67 GHz comes from opamp_ol at slow on the circuit of commit 68659f7 (schematic), and the 2.13 GHz from the table below.
 
-**Differential margin of 49.4° at k code 0 in stage 3.** Two changes met here. The k bank's disabled load fell (R28), which had acted as a lag on the T node, and the extraction adds 8 to 14 fF of input capacitance a side. Cf of stages 2 and 3 was raised from 50 to 62 fF to match the new input capacitance at code 0, which gives 57.0° worst.
+**Differential margin of 49.4° at k code 0 in stage 3.** Two changes met here. The k bank's disabled load fell (R28), which had acted as a lag on the T node, and the extraction adds 8 to 14 fF of input capacitance a side. Cf of stages 2 and 3 was raised from 50 to 62 fF to match the new input capacitance at code 0, which gives 57.0° worst (stability bench at tt in the run at commit 99feea4 named below). The 49.4° and the 8 to 14 fF are a run not recorded, written at 043552a.
 
-**Held common mode kicked at power-down.** When pd rose, the head node (about 0.5 pF at vdd) emptied through the output PMOS devices into the held outputs before the 1 µm pull-ups had shut them. The power bench at tt read the held nodes 24 to 31 mV from their active level between 10 ns and 2 µs into the sleep (`signoff sim` at commit 28cfe14, extracted view not yet in use). Pull-ups of 12 µm (3 µm in the quarter cell) shut the outputs first, and the same bench reads 6 to 8 mV at 50 ns and 11.3 mV at most over the sleep (`signoff sim` at commit 7dc9576, extracted op-amp and CMFB). A pull-down on the output sinks' gate changed nothing in a probe transient of the equalizer alone (not committed). At fast the power bench at 7dc9576 reads the held nodes 46 to 49 mV low 50 ns after pd rises, 71 to 73 mV low at 8.7 µs and 29 to 32 mV low at the end of the sleep. The Vgs replica, about 170 kOhm, is the only path back. Probe transients of the equalizer alone (not committed) put part of it on the first sleep after power-on: the floating bottom plates of the off capacitors, charged by the supply ramp, discharge through their switches' leakage over tens of microseconds at 85 C, and after 100 µs of active time the same sleep read 24 mV low at its end instead of 68 mV. This is open (signoff/pending, held_cm).
+**Held common mode kicked at power-down.** When pd rose, the head node (about 0.5 pF at vdd) emptied through the output PMOS devices into the held outputs before the 1 µm pull-ups had shut them. The power bench at tt read the held nodes 24 to 31 mV from their active level between 10 ns and 2 µs into the sleep (`signoff sim` at commit 28cfe14, extracted view not yet in use). Pull-ups of 12 µm (3 µm in the quarter cell) shut the outputs first, and the same bench reads 6 to 8 mV at 50 ns and 11.3 mV at most over the sleep (`signoff sim` at commit 7dc9576, extracted op-amp and CMFB). A pull-down on the output sinks' gate changed nothing in a probe transient of the equalizer alone (not committed, run before commit 6e8d621). At fast the power bench at 7dc9576 reads the held nodes 46 to 49 mV low 50 ns after pd rises, 71 to 73 mV low at 8.7 µs and 29 to 32 mV low at the end of the sleep. The Vgs replica, about 170 kOhm, is the only path back. Probe transients of the equalizer alone (not committed, run before commit 6e8d621, view not recorded) put part of it on the first sleep after power-on: the floating bottom plates of the off capacitors, charged by the supply ramp, discharge through their switches' leakage over tens of microseconds at 85 C, and after 100 µs of active time the same sleep read 24 mV low at its end instead of 68 mV. This is open (signoff/pending, held_cm).
 
 | Figure (extracted op-amp and CMFB) | tt | slow | fast |
 |---|---|---|---|
@@ -97,4 +101,4 @@ The cell split moved three figures, each mended as follows.
 | output CM offset, stage 1 / 2 / 3 | +2.8 / +2.7 / +2.7 mV | −4.3 / −4.8 / −4.9 mV | +10.1 / +9.6 / +9.6 mV |
 | stage supply current, stage 1 / 2 / 3 | 0.68 / 2.74 / 2.74 mA | 0.49 / 1.98 / 1.98 mA | 1.06 / 4.26 / 4.26 mA |
 
-These come from `signoff run signoff/orceq.toml --only spec` at commit 99feea4 (opamp_ol and holdcm benches).
+These come from `signoff run signoff/orceq.toml --only spec` at commit 99feea4 (opamp_ol and holdcm benches), with the drawn op-amp and CMFB of stages 2 and 3 from their extraction and everything else from the schematic.
