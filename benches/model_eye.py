@@ -21,7 +21,7 @@ SYMBOLS = 2100
 COUNT = 2000
 START = 100e-9
 
-# the eye bench's measurement
+# measurement, the eye bench's except for a wider latency search
 SKIP = 60
 LATENCY = (0, 40)
 POLARITY = -1
@@ -81,7 +81,7 @@ wrdata eye.dat v(outp) v(outn)
 
 
 def measure(folder, symbols_path, start, count):
-    """Run the eye measurement on a run folder's eye.dat as the eye bench's post line does."""
+    """Run the eye measurement on a run folder's eye.dat, with the eye bench's options and a latency search of 0 to 40."""
     command = [sys.executable, "-m", "orceq.eye", str(folder / "eye.dat"), str(symbols_path), "--start", f"{start:g}",
                "--polarity", str(POLARITY), "--skip", str(SKIP), "--count", str(count), "--latency", *map(str, LATENCY)]
     done = subprocess.run(command, cwd=bench.ROOT, capture_output=True, text=True)
