@@ -36,7 +36,7 @@ Every tail stays in saturation at every corner. At slow the op-amp tails keep on
 
 ## vcm follower
 
-The follower bench (benches/follower.py) opens the two-stage Miller loop of the vcm follower at the gate of its feedback device xb1. It copies the bias cell from the corner's netlist as bias_open with that gate on its own port, then closes the loop through a zero-volt source and a zero current source, so the operating point is that of the closed loop (the bench stops if the two sides differ by more than 10 µV). vcm loads the loop as in the macro: the whole equalizer at k codes 2, 7 and 2 and the capacitor code of a calibration transient run first (every CMFB reference gate and hold switch). Until commit baeff61 it tied code 16. At tt the calibrated code 12 reads 51.17° against 51.18° at code 16 (follower bench, `signoff sim` at tt at commit baeff61, against the CI run at 57cac65, extracted). and the stage-1 inputs terminated on vcm through 50 Ohm a side. The loop gain is combined from both injections in Python (orceq/stageloop.py), which refuses a loop that is positive at the lowest frequency or never falls through 1.
+The follower bench (benches/follower.py) opens the two-stage Miller loop of the vcm follower at the gate of its feedback device xb1. It copies the bias cell from the corner's netlist as bias_open with that gate on its own port, then closes the loop through a zero-volt source and a zero current source, so the operating point is that of the closed loop (the bench stops if the two sides differ by more than 10 µV). vcm loads the loop as in the macro: the whole equalizer at k codes 2, 7 and 2 and the capacitor code of a calibration transient run first (every CMFB reference gate and hold switch), and the stage-1 inputs terminated on vcm through 50 Ohm a side. Until commit baeff61 it tied code 16. At tt the calibrated code 12 reads 51.17° against 51.18° at code 16 (follower bench, `signoff sim` at tt at commit baeff61, against the CI run at 57cac65, extracted). The loop gain is combined from both injections in Python (orceq/stageloop.py), which refuses a loop that is positive at the lowest frequency or never falls through 1.
 
 | Figure (signoff sim, schematic) | tt | slow | fast |
 |---|---|---|---|
