@@ -20,7 +20,11 @@ vsup vdd 0 pwl(0 0 200n {vdd})
 vgnd vss 0 0
 
 * clock, reset and power-down through their drivers
-vclk clk_source 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
+* The clock stops after 110 periods (884 ns), 13 periods after cal_done rises near 780 ns.
+* The macro's clock gate blocks it from then on, and a free-running source would put four
+* breakpoints into every symbol of the eye. A calibration cut short leaves cal_done low, and
+* the cal_done_ns measure below then voids the run.
+vclk clk_source 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n 110)
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 300n 0 301n {vdd})
 rrst rst_source rst_n 1k
@@ -49,7 +53,7 @@ cadcn outn vss 0.5p
 .control
 set num_threads=1
 save vdd outp outn cal_done code_0 code_1 code_2 code_3 code_4
-tran 0.25n 2.42u 0 0.5n
+tran 0.25n 2.42u 0 0.25n
 set wr_singlescale
 set wr_vecnames
 wrdata eye.dat v(outp) v(outn)
