@@ -103,7 +103,7 @@ Run the main job, the equalized eye at the typical corner:
 
     make eye
 
-It prints the inner eye opening and draws the eye diagram into build/eye/eye.png, whose path it prints last.
+It prints the inner eye opening and draws the eye diagram into build/eye/eye.png, whose path it prints last. The transient is one ngspice process of about 7 CPU-minutes (6.8 minutes for `signoff sim signoff/orceq.toml eye --corner tt` at commit 65eff1e on this machine), and the build before it takes under a minute.
 
 Pass the tests (this is what CI calls):
 
