@@ -20,11 +20,11 @@ vsup vdd 0 pwl(0 0 200n {vdd})
 vgnd vss 0 0
 
 * clock, reset and power-down through their drivers
-* The clock stops after 110 periods (884 ns), 13 periods after cal_done rises near 780 ns.
-* The macro's clock gate blocks it from then on, and a free-running source would put four
-* breakpoints into every symbol of the eye. A calibration cut short leaves cal_done low, and
-* the cal_done_ns measure below then voids the run.
-vclk clk_source 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n 110)
+* The clock runs 80 periods from 244 ns, seven before rst_n is released and 13 after cal_done
+* rises near 780 ns. The calibrator is held in reset before it and the macro's clock gate blocks
+* it after, and a free-running source would put four breakpoints into every symbol of the eye.
+* A calibration cut short leaves cal_done low, and the cal_done_ns measure below then voids the run.
+vclk clk_source 0 pulse(0 {vdd} 244n 100p 100p 3.9n 8n 80)
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 300n 0 301n {vdd})
 rrst rst_source rst_n 1k

@@ -19,7 +19,11 @@ vsup vdd 0 pwl(0 0 200n {vdd})
 vgnd vss 0 0
 
 * clock, reset and power-down through their drivers
-vclk clk_source 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
+* The clock runs 80 periods from 244 ns, seven before rst_n is released and 13 after cal_done
+* rises near 780 ns, because the calibrator is held in reset before it and the macro's clock gate
+* blocks it after. A calibration cut short leaves cal_done low, and the cal_done_ns measure
+* below then voids the run.
+vclk clk_source 0 pulse(0 {vdd} 244n 100p 100p 3.9n 8n 80)
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 300n 0 301n {vdd})
 rrst rst_source rst_n 1k
@@ -45,12 +49,19 @@ set num_threads=1
 * bridges and d_cosim. The largest step stays under the 0.5 ns that the HD3
 * measurement accepts inside its record.
 set xtrtol=7
-save outp outn
+save vdd outp outn cal_done
 tran 0.25n 1.51u 0 0.45n
 set wr_singlescale
 set wr_vecnames
 wrdata sine.dat v(outp) v(outn)
 meas tran out_pp pp v(outp) from=1.3u to=1.5u
 echo "out_pp_v = $&out_pp"
+
+* calibration finished before the record
+let last = length(time) - 1
+let half = v(vdd)[last] / 2
+meas tran done_time when v(cal_done)=half rise=1
+let done_ns = done_time * 1e9
+echo "cal_done_ns = $&done_ns"
 .endc
 .end

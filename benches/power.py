@@ -15,12 +15,14 @@ CODE_READ = 1.2e-6
 
 WAKE_WINDOW = 0.55e-6, 0.75e-6
 WAKE_RECORD = 0.8e-6
-CLOCK_START = 4e-9
+CLOCK_START = 244e-9
 CLOCK_PERIOD = 8e-9
-CLOCK_PERIODS = 174
-CLOCK_LEAD = 300e-9
+CLOCK_PERIODS = 80
+CLOCK_LEAD = 150e-9
 HELD_MATCH = 0.1
 RELTOL = 1e-3
+ENTRY_GRID = ((-10e-9, 30e-9, 0.5e-9), (30e-9, 200e-9, 2e-9))
+WAKE_GRID = ((-10e-9, 300e-9, 1e-9), (300e-9, WAKE_RECORD, 5e-9))
 
 HELD = {
     "out1": ("xdut.xeq.m1p", "xdut.xeq.m1n"),
@@ -46,11 +48,22 @@ cadcp outp vss 0.5p
 cadcn outn vss 0.5p
 """
 
-# The clock stops through a long sleep and restarts in phase 300 ns before pd falls.
-# A free-running source would put a breakpoint every 8 ns into 30 us of sleep.
+# The clock runs for the calibration (80 periods from 244 ns, seven before rst_n is released and
+# 13 after cal_done rises near 780 ns) and, in the 30 us sleep, for the power-down current window
+# in the last 150 ns before pd falls. Anywhere
+# else the macro's clock gate blocks it, and a free-running source puts four breakpoints into
+# every period. With no clock in the wake, a code or cal_done lost in the sleep stays lost until
+# the read after the wake, where a restarted search could have rebuilt it.
 MACRO = """
 * clock
 {clock}
+
+* timing grid, not connected to the macro
+* Its breakpoints hold the step to the grid around both pd edges, where the rows read, because
+* the clock no longer paces the integrator there and the 50 ns largest step of the sleep would
+* otherwise blur the entry and the wake.
+{grid}
+rgrid grid 0 1k
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 300n 0 301n {vdd})
 rrst rst_source rst_n 1k
@@ -88,7 +101,7 @@ echo "active_mw = $&active_mw"
 
 * power-down current with the clock stopped, then running
 meas tran pd_quiet avg i(vsup) from=30.7u to=30.9u
-meas tran pd_current avg i(vsup) from=31.1u to=31.3u
+meas tran pd_current avg i(vsup) from=31.2u to=31.3u
 let pd_quiet_ua = abs(pd_quiet) * 1e6
 let pd_ua = abs(pd_current) * 1e6
 echo "pd_quiet_ua = $&pd_quiet_ua"
@@ -130,14 +143,36 @@ def differential(path):
     return columns[0], columns[1] - columns[2]
 
 
-def clock_lines(supply, fall):
-    """Clock sources: 174 periods from power-on, then again in phase from 300 ns before pd falls."""
+def clock_lines(supply, fall, pd_window):
+    """Clock sources: 80 periods from 244 ns, and with pd_window again in phase for 150 ns up to pd falling."""
     edges = f"100p 100p 3.9n {CLOCK_PERIOD:.6g}"
+    first = f"pulse(0 {supply} {CLOCK_START:.6g} {edges} {CLOCK_PERIODS})"
+    if not pd_window:
+        return f"vclk1 clk_source 0 {first}"
     restart = CLOCK_START + CLOCK_PERIOD * int((fall - CLOCK_LEAD - CLOCK_START) / CLOCK_PERIOD)
     if restart <= CLOCK_START + CLOCK_PERIOD * CLOCK_PERIODS:
-        return f"vclk1 clk_source 0 pulse(0 {supply} {CLOCK_START:.6g} {edges})"
-    return (f"vclk1 clk_a 0 pulse(0 {supply} {CLOCK_START:.6g} {edges} {CLOCK_PERIODS})\n"
-            f"vclk2 clk_source clk_a pulse(0 {supply} {restart:.9g} {edges})")
+        raise bench.BenchError(f"pd falls at {fall * 1e6:.3f} us, before the power-down current window can open")
+    periods = int((fall - restart) / CLOCK_PERIOD)
+    return (f"vclk1 clk_a 0 {first}\n"
+            f"vclk2 clk_source clk_a pulse(0 {supply} {restart:.9g} {edges} {periods})")
+
+
+def grid_lines(windows):
+    """A source that toggles at each grid point of each (start, stop, spacing) window, windows in time order."""
+    points, level, last = ["0 0"], 0, 0.0
+    for start, stop, spacing in windows:
+        time = start
+        while time <= stop + spacing * 1e-6:
+            if time > last + spacing * 1e-6:
+                level = 1 - level
+                points.append(f"{time:.12g} {level}")
+                last = time
+            time += spacing
+    lines = ["vgrid grid 0 pwl("]
+    for first in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[first:first + 8]))
+    lines.append("+ )")
+    return "\n".join(lines)
 
 
 def logic_lines(after):
@@ -163,13 +198,16 @@ def read_logic(found, when, supply):
     return sum(levels[f"code_{bit}"] << bit for bit in range(5)), levels["cal_done"]
 
 
-def macro_deck(name, supply, codes, fall, measures):
+def macro_deck(name, supply, codes, fall, measures, pd_window):
     """The whole macro from power-on through calibration, a first sleep ending at fall, and the wake."""
     saves = " ".join(node for pair in HELD.values() for node in pair)
     cms = "\n".join(f"let cm_{held} = (v({p}) + v({n})) / 2" for held, (p, n) in HELD.items())
     cms += f"\nwrdata {name}_held.dat " + " ".join(f"cm_{held}" for held in HELD)
     end = fall + WAKE_RECORD
-    text = MACRO.format(clock=clock_lines(supply, fall), vdd=supply, fall=f"{fall:.9g}", fall_end=f"{fall + 1e-9:.9g}",
+    wake_start = fall + WAKE_GRID[0][0]
+    windows = [(PD_RISE + start, min(PD_RISE + stop, wake_start), spacing) for start, stop, spacing in ENTRY_GRID]
+    windows += [(fall + start, fall + stop, spacing) for start, stop, spacing in WAKE_GRID]
+    text = MACRO.format(clock=clock_lines(supply, fall, pd_window), grid=grid_lines(windows), vdd=supply, fall=f"{fall:.9g}", fall_end=f"{fall + 1e-9:.9g}",
                         saves=saves, end=f"{end:.9g}", measures=measures, logic=logic_lines(fall + WAKE_WINDOW[1]),
                         cms=cms, name=name)
     return (f"Orceq power, {name} sleep\n" + bench.includes() + f".option reltol={RELTOL:g} method=gear\n"
@@ -213,7 +251,7 @@ def main():
 
     # Sleep 30 us with the macro whole
     print("power: calibration, 30 us sleep and wake-up", file=sys.stderr)
-    deck = macro_deck("full", supply, codes, PD_FALL, POWER.replace("{vdd}", str(supply)))
+    deck = macro_deck("full", supply, codes, PD_FALL, POWER.replace("{vdd}", str(supply)), True)
     found = bench.figures(bench.run(deck, "power", minutes=60))
     for name in ("active_mw", "pd_quiet_ua", "pd_ua"):
         if name not in found:
@@ -239,7 +277,7 @@ def main():
 
     # Wake the whole macro from its first sleep, ended where the held state is worst
     print(f"power: calibration, {sleep * 1e6:.3f} us sleep and wake-up", file=sys.stderr)
-    deck = macro_deck("worst", supply, codes, worst_time, "")
+    deck = macro_deck("worst", supply, codes, worst_time, "", False)
     found = bench.figures(bench.run(deck, "power_worst", minutes=60))
     check_logic(found, supply, "worst")
 
