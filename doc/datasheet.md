@@ -60,7 +60,7 @@ When pd falls the sequence is:
 2. The op-amps and CMFB settle with the reference, and the hold switches open.
 3. Each series-capacitor node returns from vcm to its signal level with the time constant RT·C of its stage, 40 ns in stage 1, and the output settles to the held code's response with no new search.
 
-The wake-up row asks for the output within 1% of its final value 500 ns after pd falls, for a 0.25 V differential DC input. It is run after a 20 ns sleep, after a 30 µs sleep with the clock stopped, and after the sleep length whose held state is worst.
+The wake-up row asks for the output within 1% of its final value 500 ns after pd falls, for a 0.25 V differential DC input, with the final value read 0.55 to 0.75 µs after pd falls. The power bench runs it three ways. The whole macro calibrates and sleeps 30 µs with the clock stopped, and the sleep's largest held deviation sets a second sleep length. The whole macro then calibrates again and wakes from a first sleep of that length, so the wake starts from the worst held state that the long sleep showed, and the bench checks that it does. The equalizer alone with the code tied also wakes after a 20 ns sleep. After each whole-macro wake the bench reads code_0 to code_4 and cal_done again, and it fails if they differ from the readings before the sleep. No clock runs in either wake, so a code lost in the sleep cannot be rebuilt by a new search before that read.
 
 The power-down current of the analog part is simulated with the clock running (power bench). The calibration logic's leakage is an estimate from the power report of the stock OpenROAD flow (Liberty leakage of the placed cells): 115 nW at the library's slow corner (1.08 V, 125 C) and 65 nW at its fast corner (1.32 V, −40 C), that is about 0.11 µA and 0.05 µA (leakage_slow_nw and leakage_fast_nw of the flow bench in the CI run at commit 57cac65). The Liberty files have no corner at 85 C, so this figure is not part of the simulated power-down current and adds to it.
 
