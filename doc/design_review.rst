@@ -220,18 +220,18 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R48
      - The power bench read the code before the sleep only, and a 0.25 V DC input has unit gain at every capacitor code, so a path that cleared the code in sleep passed every row.
      - the block's reason to exist unchecked on transistors
-     - The power bench reads code_0 to code_4 and cal_done after the wake and fails if they differ from the readings before the sleep.
-     - power bench
+     - Both whole-macro decks of the power bench read code_0 to code_4 and cal_done at 1.2 µs and again 0.75 µs after pd falls, and the bench fails if any reading is not a clear logic level or if they differ. No clock runs in the wake, so a code lost in the sleep cannot be rebuilt by a new search before the second reading.
+     - power bench (code_before_full, code_after_full, code_before_worst, code_after_worst; code 12 both times at tt, `signoff sim` at commit f13a278)
    * - R49
      - The wake after the worst sleep ran the equalizer alone after a 20 ns first sleep, so it did not start from the worst held state of the first sleep after calibration.
      - wake_up claimed coverage that it lacked
-     - See the power bench's worst-sleep wake below.
-     - power bench
+     - A second whole-macro deck calibrates again and wakes from a first sleep of the length at which the 30 µs sleep's held deviation is largest, saving the held nodes, and the bench fails unless the held deviation at that wake is within 10% (or 1 mV) of the long sleep's worst. The 20 ns wake of the equalizer alone stays.
+     - power bench (held_wake_worst_mv 11.47 mV against 11.46 mV and wake_worst_ns 178.2 ns at tt, `signoff sim` at commit f13a278)
    * - R50
      - The sign-off took 259 CPU-minutes, which a 2-core machine cannot finish inside CI's 120 minutes.
      - nothing would land
-     - Each long transient keeps what it measures with fewer points (windows, time steps and tolerances chosen per bench, the eye still 200 symbols), and every bench keeps its corners and samples.
-     - CI's user time, bench by bench
+     - Each long transient keeps what it measures with fewer points (windows, time steps and tolerances chosen per bench, the eye still 200 symbols), and every bench keeps its corners and samples. The clock of the whole-macro transients runs only while the calibrator or the power-down current reading needs it, and the calibration transient stops five clocks after cal_done. doc/notes/runtime.md gives each change with its figures before and after and the share of each bench.
+     - `time bash .ci/run` in a fresh clone; single-bench runs in doc/notes/runtime.md
    * - R51
      - The kit's latch-based clock gate on clk draws 1.78 µA at fast with the clock running and the enable low, which with the 3.41 µA of the landed macro passes the 5 µA limit.
      - would fail power_down_current
