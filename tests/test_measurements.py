@@ -52,22 +52,14 @@ def mapped_waveform(levels, values, delay, isi=lambda phase: 0.0):
     return sample * PERIOD / PHASES, value
 
 
-def test_eye_compressed_top_level_is_the_worst():
-    # the top step of 0.6 against a mean spacing of (1.6 + 2) / 4 = 0.9
+@pytest.mark.parametrize("values, worst", [([-2, -1, 0, 1, 1.6], 3), ([-1.6, -1, 0, 1, 2], 0)], ids=["top", "bottom"])
+def test_eye_compressed_outer_level_is_the_worst(values, worst):
+    # the compressed step of 0.6 against a mean spacing of (1.6 + 2) / 4 = 0.9
     levels = symbols(200)
-    time, value = mapped_waveform(levels, [-2, -1, 0, 1, 1.6], 2)
+    time, value = mapped_waveform(levels, values, 2)
     result = eye.measure(time, value, levels, 0.0, 1, 10, 150, range(0, 4))
     assert result["eye_pct"] == pytest.approx(200 / 3, abs=1e-6)
-    assert result["worst_opening"] == 3
-    assert result["latency"] == 2
-
-
-def test_eye_compressed_bottom_level_is_the_worst():
-    levels = symbols(200)
-    time, value = mapped_waveform(levels, [-1.6, -1, 0, 1, 2], 2)
-    result = eye.measure(time, value, levels, 0.0, 1, 10, 150, range(0, 4))
-    assert result["eye_pct"] == pytest.approx(200 / 3, abs=1e-6)
-    assert result["worst_opening"] == 0
+    assert result["worst_opening"] == worst
     assert result["latency"] == 2
 
 
