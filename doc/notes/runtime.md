@@ -34,6 +34,32 @@ Every run below is `signoff sim signoff/orceq.toml BENCH --corner CORNER` on thi
 
 The wake after the worst sleep was 175.8 ns on the equalizer alone before and is 178.2 ns on the whole macro after, because it is now a different run (the first sleep after calibration of the whole macro). holdcm and follower now calibrate before their operating points, so their time grew. Of the power bench's per-node held figures, stage 1's series-capacitor node moved from 4.27 to 5.14 mV (its active level differs by 0.9 mV at reltol 1e-3), while the row's figure, the largest over the nodes, moved by 0.5%.
 
+## The whole sign-off
+
+`bash .ci/run` in a fresh clone of commit 7d61ba9, with an empty HOME and PYTHON_EXE unset, exited 0 in 15.9 minutes of wall time on 8 cores, with 96.9 CPU-minutes of user time (`/usr/bin/time`, every child process counted). On 2 cores that is about 50 minutes. The run folders' spans add up to 97.2 minutes, which divides the time by bench (each run is one ngspice thread):
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| power | 3 | 20.1 |
+| eye | 3 | 15.1 |
+| stability | 3 | 12.0 |
+| loop (drawn op-amp) | 3 | 8.3 |
+| linearity | 3 | 6.5 |
+| holdcm | 13 | 6.5 |
+| trim | 15 | 5.5 |
+| model | 3 | 4.3 |
+| flow | 1 | 2.9 |
+| reset_pd | 3 | 2.5 |
+| trim_drift | 6 | 2.4 |
+| response | 3 | 2.0 |
+| comparator | 3 | 1.8 |
+| follower | 3 | 1.6 |
+| logic | 1 | 1.6 |
+| opamp_ol | 3 | 1.5 |
+| logic fault | 1 | 1.3 |
+| capacitor fault (trim) | 3 | 1.2 |
+| startup and its fault | 6 | 0.4 |
+
 ## Share of each bench
 
 The shares below are the budget of the 150 CPU-minutes, with the count of runs that `signoff run` makes of each bench (three corners, mismatch samples and `at` points at tt, and the planted faults).
