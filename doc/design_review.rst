@@ -231,7 +231,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The sign-off took 259 CPU-minutes, which a 2-core machine cannot finish inside CI's 120 minutes.
      - nothing would land
      - Each long transient keeps what it measures with fewer points (windows, time steps and tolerances chosen per bench, the eye still 200 symbols), and every bench keeps its corners and samples. The clock of the whole-macro transients runs only while the calibrator or the power-down current reading needs it, and the calibration transient stops five clocks after cal_done. doc/notes/runtime.md gives each change with its figures before and after and the share of each bench.
-     - `time bash .ci/run` in a fresh clone; single-bench runs in doc/notes/runtime.md
+     - `time bash .ci/run` in a fresh clone (96.9 CPU-minutes and 15.9 minutes of wall time on 8 cores at commit 7d61ba9); single-bench runs in doc/notes/runtime.md
    * - R51
      - The kit's latch-based clock gate on clk draws 1.78 µA at fast with the clock running and the enable low, which with the 3.41 µA of the landed macro passes the 5 µA limit.
      - would fail power_down_current
