@@ -4,6 +4,7 @@
 * Only the comparator decisions and the held code are read from this run, so it steps at
 * reltol 1e-3 and at most 0.25 ns. Gear integration stays as the sign-off header sets it.
 .option reltol=1e-3
+
 * supply from power-on
 vsup vdd 0 pwl(0 0 200n {vdd})
 vgnd vss 0 0

@@ -51,13 +51,17 @@ def test_bad_windows_fail(active, sleep):
         held_deviation(time, value, active, sleep)
 
 
-def test_garbled_record_fails():
+@pytest.mark.parametrize("read", [lambda time, value: held_deviation(time, value, (0.5e-6, 1.5e-6), (2e-6, 9e-6)),
+                                  lambda time, value: held_at(time, value, (0.5e-6, 1.5e-6), 4e-6)],
+                         ids=["held_deviation", "held_at"])
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_garbled_record_fails(read, bad):
     time, value = record()
-    value[100] = np.nan
+    value[100] = bad
     with pytest.raises(ValueError):
-        held_deviation(time, value, (0.5e-6, 1.5e-6), (2e-6, 9e-6))
+        read(time, value)
     with pytest.raises(ValueError):
-        held_deviation(time[:5], value, (0.5e-6, 1.5e-6), (2e-6, 9e-6))
+        read(time[:5], record()[1])
 
 
 def test_held_at_reads_one_moment():
@@ -78,10 +82,3 @@ def test_held_at_bad_windows_fail(active, moment):
     time, value = record()
     with pytest.raises(ValueError):
         held_at(time, value, active, moment)
-
-
-def test_held_at_garbled_record_fails():
-    time, value = record()
-    value[100] = np.inf
-    with pytest.raises(ValueError):
-        held_at(time, value, (0.5e-6, 1.5e-6), 4e-6)
