@@ -10,7 +10,8 @@ from orceq.settle import settle_time
 PD_RISE = 1.3e-6
 PD_FALL = 31.3e-6
 ACTIVE = (1.1e-6, 1.3e-6)
-ENTRY = 20e-9
+ENTRY = 1.5e-6
+SHORT_SLEEP = 20e-9
 CODE_READ = 1.2e-6
 
 WAKE_WINDOW = 0.55e-6, 0.75e-6
@@ -21,7 +22,7 @@ CLOCK_PERIODS = 80
 CLOCK_LEAD = 150e-9
 HELD_MATCH = 0.1
 RELTOL = 1e-3
-ENTRY_GRID = ((-10e-9, 30e-9, 0.5e-9), (30e-9, 200e-9, 2e-9))
+ENTRY_GRID = ((-10e-9, 30e-9, 0.5e-9), (30e-9, ENTRY, 2e-9))
 WAKE_GRID = ((-10e-9, 300e-9, 1e-9), (300e-9, WAKE_RECORD, 5e-9))
 
 HELD = {
@@ -265,8 +266,9 @@ def main():
     worst, worst_time = -1.0, PD_FALL
     for name, value in held.items():
         entry, _ = held_deviation(time, value, ACTIVE, (PD_RISE, PD_RISE + ENTRY))
-        deviation, when = held_deviation(time, value, ACTIVE, (PD_RISE + ENTRY, PD_FALL))
+        deviation, when = held_deviation(time, value, ACTIVE, (PD_RISE, PD_FALL))
         print(f"held_entry_{name}_mv = {entry * 1e3:.3f}")
+        print(f"held_entry_mv = {entry * 1e3:.3f}")
         print(f"held_{name}_mv = {deviation * 1e3:.3f}")
         print(f"held_cm_mv = {deviation * 1e3:.3f}")
         if deviation > worst:
@@ -292,7 +294,7 @@ def main():
 
     # Wake again after a 20 ns sleep of the equalizer alone
     print(f"power: 20 ns sleep, equalizer with code {code}", file=sys.stderr)
-    rise, fall = 1.0e-6, 1.0e-6 + ENTRY
+    rise, fall = 1.0e-6, 1.0e-6 + SHORT_SLEEP
     levels = f"0 0 {rise:.6g} 0 {rise + 1e-9:.6g} {supply} {fall:.6g} {supply} {fall + 1e-9:.6g} 0"
     ties = bench.tie_lines("tc", [f"code_{bit}" for bit in range(5)], code)
     short = ("Orceq wake after a short sleep\n" + bench.includes()

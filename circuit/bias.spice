@@ -9,17 +9,17 @@ xrs ns vss vss rppd w=1u l=16.4u b=0                                            
 xm3 vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u    $ mirror, gm/ID about 8
 xm4 vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 * Open xm2's drain in power-down: at ff and 85 C it leaks 0.2 uA with the full supply across it.
-xsw vbp pdb nd vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ Ron about 1 kOhm, outside the gm loop
+xsw vbp pdlb nd vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ Ron about 1 kOhm, outside the gm loop
 
 * start-up
-xsu1 stx pd vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.05p ad=0.05p ps=1u pd=1u              $ weak pull-up, about 0.3 uA
+xsu1 stx pdl vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.05p ad=0.05p ps=1u pd=1u              $ weak pull-up, about 0.3 uA
 xsu2 stx vbn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ wins once the core runs
 xsu3 vbp stx vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ kicks the PMOS gate low
-xsu4 stx pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsu4 stx pdl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * power-down clamps
-xpd1 vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpd2 vbn pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd1 vbp pdlb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd2 vbn pdl vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * current outputs, 20 uA each
 xo1 ib1 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
@@ -30,8 +30,7 @@ xo5 ib5 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=
 xo6 ib6 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 
 * common-mode generator
-* Stays on in power-down and drives vcm through the hold gate there, so the held
-* nodes and the active loop share one voltage.
+* Stays on in power-down, where the sleeping drive follows it.
 * The stacked pair acts as one diode: xmv copies the input pair's Vgs with body effect, and xmt below it, in triode on the same gate, stands for the tail's Vdsat.
 xrv vdd vref vss rppd w=0.5u l=1000u b=0                                                   $ 0.6 to 1.2 uA, rppd for a small spread over the corners
 xmv vref vref vs vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u     $ input pair's L, near its current density
@@ -54,15 +53,32 @@ xb6 vcm ibb bfoot vss sg13_lv_nmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=21.7u pd
 xbc by vcm cap_cmim w=18u l=18u                                                            $ 0.5 pF Miller, 30 MHz loop
 xbl vcm vss cap_cmim w=30u l=30u                                                           $ 1.4 pF, second pole beyond 100 MHz
 
-* buffer off in power-down, generator to vcm
+* buffer off in power-down
 * The output devices sit on head and foot switches, because at fast the off
 * 20 um sink alone leaks 0.27 uA out of vcm, 41 mV across the generator.
-xbfs bfoot pdb vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ 10 mV at 120 uA
-xbhs bhead pd vdd vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u     $ 10 mV at 100 uA, more at start-up
-xbp1 by pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbp2 ibb pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhn vcm pd vref vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhp vcm pdb vref vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbfs bfoot pdlb vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ 10 mV at 120 uA
+xbhs bhead pdl vdd vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u     $ 10 mV at 100 uA, more at start-up
+xbp1 by pdlb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbp2 ibb pdl vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* sleeping drive
+* Always on. When active, the follower's far lower output resistance sets vcm and this
+* amplifier idles within its offset. In power-down it holds vcm and the 34 pF of held
+* nodes, which form its one dominant pole.
+xst stail vref vss vss sg13_lv_nmos w=0.3u l=24u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ about half the generator's current, xmt's width in saturation
+xs1 sx vref stail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ 4 um2, as the follower's pair
+xs2 vcm vcm stail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ matches xs1
+xs3 sx sx vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 $ long, so its mismatch weighs little against the pair's
+xs4 vcm sx vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* entry delay
+* pdl rises at three times the stages' delay, once they have shut, and falls with it.
+xdch ramp pdb vdd vdd sg13_lv_pmos w=0.15u l=16u as=0.05p ad=0.05p ps=1u pd=1u               $ about 0.15 uA into xdcr
+xddis ramp pdb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ clears the ramp at once on wake
+xdcr ramp vss cap_cmim w=14u l=14u                                                             $ 0.3 pF, three times the stages' delay
+xdi1 rampb ramp vdd vss sg13g2_inv_1
+xdi2 pdl rampb vdd vss sg13g2_inv_1
+xdi3 pdlb pdl vdd vss sg13g2_inv_1
 
 * wire loads
 cw1 vbp vss 20f

@@ -1,6 +1,6 @@
 * Orceq fully differential op-amp
 
-.subckt opamp inp inn outp outn cmc ib pd pdb vdd vss
+.subckt opamp inp inn outp outn cmc ib pd pdb pdl pdlb vdd vss
 
 * bias diode
 xmb1 ib ib foot vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 4 um unit finger, gm/ID 13, L for ro and low leakage
@@ -42,21 +42,39 @@ xrzn zn outn vss rppd w=2u l=2.5u b=0  $ nulling zero near p2
 * Feed the output sinks through a resistor.
 * Above about 20 MHz their shared gate then follows the output common mode through
 * Cgd, which damps the common-mode loop; differential signals cancel on it.
-xrg ib ibo vss rppd w=1u l=20u b=0  $ 5 kOhm, with the xm7 gates a 20 MHz corner
+xrg ibf ibo vss rppd w=1u l=20u b=0  $ 5 kOhm, with the xm7 gates a 20 MHz corner
+xmfeed ib pdb ibf vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ opens the feed on pd, so xmramp alone sets the ramp
 
 * power-down
 * The held outputs are the drains of the off output devices, and their leakage
 * flows into the vcm generator. Each output branch gets a stacked switch,
 * head above and foot below, shared by both sides so differential currents cancel.
 * The tail, bleeders and bias diode share the foot, which keeps their mirror exact.
-xmhead head pd vdd vdd sg13_lv_pmos w=240u l=0.13u ng=24 ad=40.8p as=44.2p pd=248.2u ps=268.8u  $ 9 Ohm, 22 mV at 2.5 mA
-xmfoot foot pdb vss vss sg13_lv_nmos w=160u l=0.13u ng=16 ad=27.2p as=30.6p pd=165.4u ps=186.1u  $ 4 Ohm, 12 mV at 3 mA
+xmhead head pdl vdd vdd sg13_lv_pmos w=240u l=0.13u ng=24 ad=40.8p as=44.2p pd=248.2u ps=268.8u  $ 9 Ohm, 22 mV at 2.5 mA
+xmfoot foot pdlb vss vss sg13_lv_nmos w=160u l=0.13u ng=16 ad=27.2p as=30.6p pd=165.4u ps=186.1u  $ 4 Ohm, 12 mV at 3 mA
 * Join head and foot in power-down: both settle near mid-supply, so each off output
 * device sees its gate 0.6 V beyond cut-off. Plain stacks still leaked 0.11 uA net.
-xmlinkn head pd foot vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ carries only leakage
-xmlinkp foot pdb head vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ carries only leakage
-xmpd1 ib pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpd3 x1p pdb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ shuts the outputs before the head charge reaches them
-xmpd4 x1n pdb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ shuts the outputs before the head charge reaches them
+xmlinkn head pdl foot vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ carries only leakage
+xmlinkp foot pdlb head vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ carries only leakage
+xmpd1 ib pdl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpd3 x1p pdlb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ holds the outputs off once the bias has decayed
+xmpd4 x1n pdlb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ holds the outputs off once the bias has decayed
+xmramp ibo pd vss vss sg13_lv_nmos w=0.15u l=3u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ a few uA, so the sinks fade over tens of ns under the common-mode loop
+xmpd5 ibo pdl vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ holds the sinks off once they have faded
+
+* entry sequence
+* pdl rises once the sinks have faded, and falls with pd. It closes the stage's hold
+* switches, clamps the op-amp and CMFB and opens their supply switches, so no current
+* is cut while it still flows.
+xmsense sense ibo vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u  $ two sink fingers: on until the sinks carry under 1% of their current
+xmpull sense pdb vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ about 0.1 uA, the threshold against xmsense
+xmi1n senseb sense vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmi1p senseb sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn1 pdl pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ pdl is pd and not senseb
+xmn2 pdl senseb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmn3 pdl pdb nmid vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn4 nmid senseb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmi2n pdlb pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmi2p pdlb pdl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 .ends opamp

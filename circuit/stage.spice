@@ -43,17 +43,22 @@ cwo2 outn vss 10f
 .ends stage_network
 
 * The stability bench opens the loop between the amplifier and the network.
+* Power-down enters in two steps. On pd the op-amp's output sinks fade while its
+* common-mode loop keeps the output devices equal, so the outputs stay at the active
+* level. The op-amp raises pdl once the sinks are off, and the hold switches, clamps
+* and supply switches follow. The hold switches must not close earlier, because they
+* would tie the driven outputs to vcm, the CMFB's own reference. Wake-up starts at once.
 .subckt stage inp inn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 ibo ibc pd pdb vdd vss ri=4k ra=2.8k rb=1.2k rt=1k cn=1p cf=50f
-xnet inp inn sump sumn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss stage_network
+xnet inp inn sump sumn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 pdl pdlb vdd vss stage_network
 + ri={ri} ra={ra} rb={rb} rt={rt} cn={cn} cf={cf}
-xamp sumn sump outp outn cmc ibo pd pdb vdd vss opamp
-xcm outp outn vcm cmc ibc pd pdb vdd vss cmfb
+xamp sumn sump outp outn cmc ibo pd pdb pdl pdlb vdd vss opamp
+xcm outp outn vcm cmc ibc pdl pdlb vdd vss cmfb
 .ends stage
 
 * Stage with the quarter-size op-amp and CMFB
 .subckt stage_q inp inn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 ibo ibc pd pdb vdd vss ri=4k ra=2.8k rb=1.2k rt=1k cn=1p cf=50f
-xnet inp inn sump sumn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss stage_network
+xnet inp inn sump sumn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 pdl pdlb vdd vss stage_network
 + ri={ri} ra={ra} rb={rb} rt={rt} cn={cn} cf={cf}
-xamp sumn sump outp outn cmc ibo pd pdb vdd vss opamp_q
-xcm outp outn vcm cmc ibc pd pdb vdd vss cmfb_q
+xamp sumn sump outp outn cmc ibo pd pdb pdl pdlb vdd vss opamp_q
+xcm outp outn vcm cmc ibc pdl pdlb vdd vss cmfb_q
 .ends stage_q

@@ -60,7 +60,7 @@ rt1n i1n vcmb 50
         lines.append(f"vsp{s} inp{s} {inputs.split()[0]} dc 0 ac 0\nvsn{s} inn{s} {inputs.split()[1]} dc 0 ac 0")
         lines.append(f"vip{s} sumn{s} ap{s} 0\nvin{s} sump{s} an{s} 0")
         lines.append(f"xn{s} inp{s} inn{s} sump{s} sumn{s} outp{s} outn{s} vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss stage_network {values(stage)}")
-        lines.append(f"xa{s} ap{s} an{s} ampp{s} ampn{s} cmc{s} ib{2 * s - 1} pd pdb vdd vss {amp}")
+        lines.append(f"xa{s} ap{s} an{s} ampp{s} ampn{s} cmc{s} ib{2 * s - 1} pd pdb pdl{s} pdlb{s} vdd vss {amp}")
         lines.append(f"xc{s} outp{s} outn{s} vcm cmc{s} ib{2 * s} pd pdb vdd vss {cmfb}")
         if s < 3:
             load = stages[s]
