@@ -61,8 +61,8 @@ xmlinkp foot pdlb head vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd
 xmpd1 ib pdl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmpd3 x1p pdlb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ holds the outputs off once the bias has decayed
 xmpd4 x1n pdlb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ holds the outputs off once the bias has decayed
-xmramp ibo pd vss vss sg13_lv_nmos w=0.15u l=12u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ a few uA, so the sinks fade over tens of ns under the common-mode loop
-xmpd5 ibo pdl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ holds the sinks off once they have faded
+xmpd5 ibo pdl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shuts the faded sinks as pdlb shuts the output PMOS
+xmramp ibo pd vss vss sg13_lv_nmos w=0.15u l=12u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ a few uA, so the sinks fade over tens of ns under the common-mode loop and stay off
 
 * wire loads
 cwx1p x1p vss 1f
@@ -77,15 +77,17 @@ cwfoot foot vss 2f
 * pdl rises once the sinks have faded, and falls with pd. It closes the stage's hold
 * switches, clamps the op-amp and CMFB and opens their supply switches, so no current
 * is cut while it still flows.
-xmsense sense ibo vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ one sink finger: on until the sinks carry about 1% of their current
-xmpull sense pdb vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ about 0.1 uA, the threshold against xmsense
+xmsense sense ibo vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ a sliver of the sinks' unit: off once they carry a few percent
+xmpull sense pdb vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ about 0.3 uA against xmsense, in power-down only
 xmi1n senseb sense vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmi1p senseb sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn1 pdl pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ pdl is pd and not senseb
-xmn2 pdl senseb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmn3 pdl pdb nmid vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn1 pdx pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ pdx is pd and not senseb
+xmn2 pdx senseb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmn3 pdx pdb nmid vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmn4 nmid senseb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmi2n pdlb pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmi2p pdlb pdl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmi2n pdlb pdx vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ pdlb falls first, so the output PMOS shuts before the head opens
+xmi2p pdlb pdx vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmi3n pdl pdlb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives the head switch and the stage's holds
+xmi3p pdl pdlb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 .ends opamp_q
