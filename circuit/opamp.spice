@@ -13,8 +13,9 @@ xm2 x1n inn tail vss sg13_lv_nmos w=28u l=0.13u ng=4 ad=4.76p as=7.14p pd=29.36u
 * First-stage loads take all their current from cmc.
 * A fixed load share latches the op-amp with both outputs at vss, because the
 * input common mode then follows the outputs down and starves the tail.
-xm4p x1p cmc vdd vdd sg13_lv_pmos w=26u l=0.13u ng=4 ad=4.42p as=6.63p pd=27.36u ps=41.04u  $ 2 x CMFB diode, its 6.5 um finger, gm/ID 10
-xm4n x1n cmc vdd vdd sg13_lv_pmos w=26u l=0.13u ng=4 ad=4.42p as=6.63p pd=27.36u ps=41.04u  $ 2 x CMFB diode, its 6.5 um finger, gm/ID 10
+xm3 cmc cmc vdd vdd sg13_lv_pmos w=13u l=0.26u ng=2 ad=2.21p as=4.42p pd=13.68u ps=27.36u  $ cmc diode, half a load, L for matching
+xm4p x1p cmc vdd vdd sg13_lv_pmos w=26u l=0.26u ng=4 ad=4.42p as=6.63p pd=27.36u ps=41.04u  $ 2 x the cmc diode on its 6.5 um finger
+xm4n x1n cmc vdd vdd sg13_lv_pmos w=26u l=0.26u ng=4 ad=4.42p as=6.63p pd=27.36u ps=41.04u  $ 2 x the cmc diode on its 6.5 um finger
 
 * Sink a fixed current from each first-stage output.
 * With the input pair starved (outputs and inputs low at power-up) the CMFB then

@@ -15,8 +15,9 @@ xm2 x1n inn tail vss sg13_lv_nmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u 
 * First-stage loads take all their current from cmc.
 * A fixed load share latches the op-amp with both outputs at vss, because the
 * input common mode then follows the outputs down and starves the tail.
-xm4p x1p cmc vdd vdd sg13_lv_pmos w=6.5u l=0.13u ng=2 ad=1.105p as=2.21p pd=7.18u ps=14.36u  $ 2 x the CMFB diode's 3.25 um finger
-xm4n x1n cmc vdd vdd sg13_lv_pmos w=6.5u l=0.13u ng=2 ad=1.105p as=2.21p pd=7.18u ps=14.36u  $ 2 x the CMFB diode's 3.25 um finger
+xm3 cmc cmc vdd vdd sg13_lv_pmos w=3.25u l=0.26u ng=1 ad=1.105p as=1.105p pd=7.18u ps=7.18u  $ cmc diode, half a load, L for matching
+xm4p x1p cmc vdd vdd sg13_lv_pmos w=6.5u l=0.26u ng=2 ad=1.105p as=2.21p pd=7.18u ps=14.36u  $ 2 x the cmc diode on its 3.25 um finger
+xm4n x1n cmc vdd vdd sg13_lv_pmos w=6.5u l=0.26u ng=2 ad=1.105p as=2.21p pd=7.18u ps=14.36u  $ 2 x the cmc diode on its 3.25 um finger
 
 * Sink a fixed current from each first-stage output.
 * With the input pair starved (outputs and inputs low at power-up) the CMFB then
