@@ -102,3 +102,38 @@ The cell split moved three figures, each mended as follows.
 | stage supply current, stage 1 / 2 / 3 | 0.68 / 2.74 / 2.74 mA | 0.49 / 1.98 / 1.98 mA | 1.06 / 4.26 / 4.26 mA |
 
 These come from `signoff run signoff/orceq.toml --only spec` at commit 99feea4 (opamp_ol and holdcm benches), with the drawn op-amp and CMFB of stages 2 and 3 from their extraction and everything else from the schematic.
+
+## CMFB with gain ahead of the cmc mirror
+
+**Output common mode off by up to 31 mV under mismatch (R40).** The CMFB was one pair with diode loads, and its split was set by what the op-amp loads demanded. It was balanced at tt only, and the loads (26 µm at 0.13 µm) mirrored the CMFB diode (13 µm at 0.13 µm) across two cells, so the loads' demand and the mirror mismatch reached the output common mode undivided. With the 10 fixed-seed samples the stage offsets spread from −19.8 to +31.2 mV and held_dc reached 34.5 mV (fast, sample 3).
+
+The fix gives the CMFB gain ahead of the cmc mirror. The cmc diode (xm3) now sits in the op-amp beside its loads, all at L = 0.26 µm on one finger (6.5 µm, or 3.25 µm in the quarter cell), so the layout can place the three as one common-centroid group. The CMFB's output is a current drawn from cmc by two paths in parallel:
+
+- A fast pair (xm1 on cs, xm2 on vcm with its drain at vdd) sinks part of the diode current. It sets the common-mode loop above a few tens of MHz, as the old pair did.
+- A mirror-loaded error amplifier (xm10 to xm14) drives a PMOS (xm5) at the mirror's current density, whose current is mirrored by xm6 and xm7 into cmc. It sinks the rest of the diode current, so the loads' demand and the mismatch of the mirrors are divided by its gain. Its output node carries xcz, so this path is an integrator that hands over to the fast pair below about 30 MHz.
+
+The polarity is that of the old cell: a higher output common mode lowers cmc and raises the load current, which lowers the outputs through the output PMOS. In power-down the tails sit on the CMFB's own foot switch, eo is pulled to vdd (xmpd3), drv to vss (xmpd4) and cmc to vdd (xmpd2), so the loads, xm5 and xm7 are off. The power-down current of the holdcm bench at fast is 2.80 µA, against 2.78 µA before.
+
+A single lag network (a resistor and capacitor on the error amplifier's output) needed about 1.6 pF for the same margin, because its resistor must keep the high-frequency gain near one. The parallel integrator needs 250 fF (54 fF in the quarter cell). The larger sense capacitors (54 fF, 63 fF in the quarter cell) make up for the second pair's gate on cs.
+
+| Figure (schematic) | before | after |
+|---|---|---|
+| held_dc, 10 samples at each of tt, slow and fast | 5.7 to 34.5 mV, 11 of 30 above 20 mV | 2.1 to 13.4 mV |
+| held_dc, nominal tt / slow / fast | 0.95 / 9.9 / 10.5 mV | 5.4 / 6.8 / 2.8 mV |
+| stage CM offset, every sample and corner | −19.8 to +31.2 mV | −6.8 to +3.7 mV |
+| stage CM offset, nominal tt / slow / fast (stage 3) | +2.7 / −4.9 / +9.6 mV | −1.4 / −1.3 / −1.3 mV |
+| stage current at tt, stage 1 / 2 / 3 | 0.680 / 2.738 / 2.738 mA | 0.681 / 2.733 / 2.733 mA |
+| lowest tail Vds, every sample and corner | 138.7 mV | 136.7 mV |
+| worst CM margin tt / slow / fast, every stage and code | 51.95° / not run / not run | 46.7° / 45.8° / 47.2° |
+| worst CM margin by stage, tt | 52.0 / 64.1 / 53.9° | 46.7 / 56.0 / 49.0° |
+| worst differential margin, every corner | 64.5° at tt | 62.0° at slow |
+| \|A\|·f at 200 MHz, stages 2 and 3, slow | 2.24 GHz | 2.28 GHz |
+| DC gain, lowest stage, fast | 36.3 dB | 41.2 dB |
+| input capacitance, largest stage, fast | 49.83 fF | 49.83 fF |
+| tail Vds − Vdsat, lowest, slow | 21.8 mV | 23.1 mV |
+
+The figures come from `signoff sim` of the holdcm (with its 10 samples), stability and opamp_ol benches on a copy of signoff/orceq.toml without the two layout keys, so every cell is the schematic. Before is commit 5a87c8e and after is commit f8a8d68. The before column of the stability bench was run at tt only, and that of opamp_ol at slow and fast only.
+
+The common-mode margin is lower than before, and stage 1 at slow has 0.8° to spare. Probes of stage 3 at tt at k code 0 and capacitor code 16 (plain ngspice, not committed) trace it to the loads' length: the same new CMFB gave 65.2° with the loads and the cmc diode at 0.13 µm and 48.9° at 0.26 µm. Doubling the loads' width at 0.26 µm gave 42.0°, and halving it 43.1°. A larger or smaller fast tail (8 or 4 diode units against 6) and larger sense capacitors did not raise the margin.
+
+Not run: the power, startup, response, eye and reset_pd benches, the crossings, and the extraction (the layout still draws the old netlist, so LVS of the op-amp and CMFB fails until it is redrawn).
