@@ -123,9 +123,9 @@ A single lag network (a resistor and capacitor on the error amplifier's output) 
 | stage CM offset, every sample and corner | −19.8 to +31.2 mV | −6.8 to +3.7 mV |
 | stage CM offset, nominal tt / slow / fast (stage 3) | +2.7 / −4.9 / +9.6 mV | −1.4 / −1.3 / −1.3 mV |
 | stage current at tt, stage 1 / 2 / 3 | 0.680 / 2.738 / 2.738 mA | 0.681 / 2.733 / 2.733 mA |
-| lowest tail Vds, every sample and corner | 138.7 mV | 136.7 mV |
+| lowest tail Vds, every sample and corner | 132.3 mV | 136.7 mV |
 | worst CM margin tt / slow / fast, every stage and code | 51.95° / not run / not run | 46.7° / 45.8° / 47.2° |
-| worst CM margin by stage, tt | 52.0 / 64.1 / 53.9° | 46.7 / 56.0 / 49.0° |
+| worst CM margin by stage, tt | 52.0 / 64.1 / 53.8° | 46.7 / 56.0 / 49.0° |
 | worst differential margin, every corner | 64.5° at tt | 62.0° at slow |
 | \|A\|·f at 200 MHz, stages 2 and 3, slow | 2.24 GHz | 2.28 GHz |
 | DC gain, lowest stage, fast | 36.3 dB | 41.2 dB |
