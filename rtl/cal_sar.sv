@@ -11,7 +11,8 @@ module cal_sar (
     output logic       cal_done,
     output logic       rep_rst,
     output logic       rep_chg,
-    output logic       cmp_clk
+    output logic       cmp_clk,
+    output logic       init
 );
 
     localparam logic [5:0] WAIT_CLOCKS = 6'd40;
@@ -107,6 +108,15 @@ module cal_sar (
             cal_done <= 1'b0;
         else if (finish)
             cal_done <= 1'b1;
+    end
+
+    // Hold every bank switch on until the first search
+    // Only rst_n sets init, so a search that pd interrupts restarts with init low.
+    always_ff @(posedge clk or negedge result_clear_n) begin
+        if (!result_clear_n)
+            init <= 1'b1;
+        else if (start)
+            init <= 1'b0;
     end
 
     // Update the code

@@ -42,6 +42,7 @@ module cal_sar_tb;
     logic       rep_rst;
     logic       rep_chg;
     logic       cmp_clk;
+    logic       init;
 
     logic       gate_enabled = 1'b1;
     logic       hold_check = 1'b0;
@@ -55,8 +56,13 @@ module cal_sar_tb;
     realtime    stop_time = 0.0;
     realtime    done_time = 0.0;
     int         edges = 0;
+    int         counted_edge = 0;
     int         lag = 0;
     logic       lag_found = 1'b0;
+    logic       init_fell = 1'b0;
+    realtime    clk_edge_time = 0.0;
+    int         init_fall_edge = 0;
+    realtime    init_fall_time = 0.0;
     int         early_starts = 0;
     int         late_starts = 0;
     int         failures = 0;
@@ -73,7 +79,8 @@ module cal_sar_tb;
         .cal_done(cal_done),
         .rep_rst(rep_rst),
         .rep_chg(rep_chg),
-        .cmp_clk(cmp_clk)
+        .cmp_clk(cmp_clk),
+        .init(init)
     );
 
     // Clock gate from the kit's cell models
@@ -152,11 +159,14 @@ module cal_sar_tb;
             lag_found = 1'b0;
         end else if (clk && cal_done !== 1'b1) begin
             edges = edges + 1;
+            counted_edge = edges;
             edge_time = $realtime;
         end
     end
 
     always @(posedge pd) pd_rise_time = $realtime;
+
+    always @(posedge clk) clk_edge_time = $realtime;
 
     // Note each stop of a search
     always @(posedge pd or negedge rst_n) stop_time = $realtime;
@@ -182,14 +192,14 @@ module cal_sar_tb;
     // Sample a settling time after each event and on every clk_source edge, so an
     // output that stays unknown from time zero is seen too. In RTL the settling
     // time is half a picosecond, since every stimulus sits on whole picoseconds.
-    always @(code or cal_done or rep_rst or rep_chg or cmp_clk or pd or rst_n or posedge clk or
+    always @(code or cal_done or rep_rst or rep_chg or cmp_clk or init or pd or rst_n or posedge clk or
              clk_source) begin
         #(SETTLE);
-        if ((^{code, cal_done, rep_rst, rep_chg, cmp_clk}) === 1'bx) begin
+        if ((^{code, cal_done, rep_rst, rep_chg, cmp_clk, init}) === 1'bx) begin
             unknown_outputs++;
             if (unknown_outputs <= 10)
-                $display("  UNKNOWN at %0.3f ns: code %b cal_done %b rep_rst %b rep_chg %b cmp_clk %b",
-                         $realtime / 1000.0, code, cal_done, rep_rst, rep_chg, cmp_clk);
+                $display("  UNKNOWN at %0.3f ns: code %b cal_done %b rep_rst %b rep_chg %b cmp_clk %b init %b",
+                         $realtime / 1000.0, code, cal_done, rep_rst, rep_chg, cmp_clk, init);
         end
         if ($realtime - stop_time >= SETTLE &&
             (rst_n !== 1'b1 || pd || cal_done === 1'b1 || edges - lag <= WAIT_EDGES) &&
@@ -198,6 +208,41 @@ module cal_sar_tb;
                            edges - lag, pd, cal_done, rep_rst, rep_chg, cmp_clk));
         if (rst_n === 1'b0 && (code !== 5'd0 || cal_done !== 1'b0))
             fail("code or cal_done not cleared in reset");
+        if (rst_n === 1'b0 && init !== 1'b1)
+            fail("init not set in reset");
+        if (rst_n === 1'b1 && !init_fell && init !== 1'b1)
+            fail("init low before the first search");
+        if (rst_n === 1'b1 && $realtime - stop_time >= SETTLE && init !== 1'b0 &&
+            (cal_done === 1'b1 || !(rep_rst === 1'b1 && rep_chg === 1'b0 && cmp_clk === 1'b0)))
+            fail($sformatf("init high in a search or after cal_done (cal_done %b)", cal_done));
+    end
+
+    // Check init falls once, on the edge that starts the first search
+    // Only rst_n sets init again, so a rise with rst_n high is a glitch or a
+    // second start. A gate-level netlist may still take the start edge just after
+    // pd rises, as it may take the cal_done edge, and that edge is not counted, so
+    // it is numbered here from the last counted edge.
+    always @(negedge rst_n) init_fell = 1'b0;
+
+    always @(posedge init) begin
+        if (rst_n === 1'b1)
+            fail("init rose with rst_n high");
+    end
+
+    always @(negedge init) begin
+        int number;
+        if (rst_n === 1'b1) begin
+            init_fell = 1'b1;
+            init_fall_time = $realtime;
+            number = counted_edge;
+            if (clk_edge_time > edge_time && pd_rise_time > edge_time &&
+                clk_edge_time - pd_rise_time < EARLY_WINDOW)
+                number = counted_edge + 1;
+            init_fall_edge = clk_edge_time > edge_time ? -1 : number;
+            if ($realtime - clk_edge_time > SETTLE || (number != WAIT_EDGES && number != WAIT_EDGES + 1))
+                fail($sformatf("init fell %0.3f ns after edge %0d, not on edge %0d or %0d",
+                               ($realtime - clk_edge_time) / 1000.0, number, WAIT_EDGES, WAIT_EDGES + 1));
+        end
     end
 
     // Check the finished code holds
@@ -250,6 +295,9 @@ module cal_sar_tb;
                     late_starts++;
                 else
                     fail($sformatf("search starts %0d clocks after the release", edges - 1));
+                if (init_fall_time > stop_time && init_fall_edge >= 0 && init_fall_edge != WAIT_EDGES + lag)
+                    fail($sformatf("init fell on edge %0d, search started on edge %0d",
+                                   init_fall_edge, WAIT_EDGES + lag));
             end
             if (edges - lag < WAIT_EDGES + 1 || edges - lag > DONE_EDGE - 3 ||
                 (edges - lag - WAIT_EDGES - 1) % 4 != 0)
@@ -370,10 +418,10 @@ module cal_sar_tb;
 
         // Sample the outputs a settling time after time zero
         #(SETTLE);
-        if ((^{code, cal_done, rep_rst, rep_chg, cmp_clk}) === 1'bx) begin
+        if ((^{code, cal_done, rep_rst, rep_chg, cmp_clk, init}) === 1'bx) begin
             unknown_outputs++;
-            $display("  UNKNOWN after time zero: code %b cal_done %b rep_rst %b rep_chg %b cmp_clk %b",
-                     code, cal_done, rep_rst, rep_chg, cmp_clk);
+            $display("  UNKNOWN after time zero: code %b cal_done %b rep_rst %b rep_chg %b cmp_clk %b init %b",
+                     code, cal_done, rep_rst, rep_chg, cmp_clk, init);
         end
 
         repeat (5) @(posedge clk_source);
@@ -387,7 +435,7 @@ module cal_sar_tb;
         wait_clear_of_edge();
         rst_n = 1'b1;
         repeat (60) @(posedge clk_source);
-        if (cal_done !== 1'b0 || code !== 5'd0 || edges != 0)
+        if (cal_done !== 1'b0 || code !== 5'd0 || edges != 0 || init !== 1'b1)
             fail("search moved while pd was high after reset");
         gate_enabled = 1'b1;
         $display("  unknown outputs so far %0d, failures so far %0d", unknown_outputs, failures);
@@ -487,7 +535,7 @@ module cal_sar_tb;
                         #(edge_time + offsets[o] - $realtime);
                         pd = 1'b1;
                         #(widths[w] / 2.0);
-                        if (cal_done !== 1'b0)
+                        if (cal_done !== 1'b0 && (event_edge - DONE_EDGE) * PERIOD + offsets[o] < -EARLY_WINDOW)
                             fail($sformatf("cal_done set by pd at edge %0d", event_edge));
                         #(widths[w] / 2.0);
                         wait_clear_of_edge();

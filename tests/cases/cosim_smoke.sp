@@ -43,15 +43,15 @@ acmp [cmp] [cmp_d] to_digital
 * Logic, inputs then outputs in port order, vectors MSB first
 * ngspice lowers the case of sim_args, so the compiled logic keeps a lower-case
 * name and is looked up in the folder that ngspice runs in. The output delay is
-set to 50 ps since d_cosim otherwise adds 1 ns to every output.
+* set to 50 ps since d_cosim otherwise adds 1 ns to every output.
 acal [clk_d rst_n_d pd_d cmp_d]
-+ [code4_d code3_d code2_d code1_d code0_d cal_done_d rep_rst_d rep_chg_d cmp_clk_d]
++ [code4_d code3_d code2_d code1_d code0_d cal_done_d rep_rst_d rep_chg_d cmp_clk_d init_d]
 + cal_sar_logic
 .model cal_sar_logic d_cosim simulation="ivlng" sim_args=["cal_sar.vvp"] delay=50p
 
 * Logic outputs
-adac [code4_d code3_d code2_d code1_d code0_d cal_done_d rep_rst_d rep_chg_d cmp_clk_d]
-+ [code4_b code3_b code2_b code1_b code0_b cal_done_b rep_rst_b rep_chg_b cmp_clk_b] to_analog
+adac [code4_d code3_d code2_d code1_d code0_d cal_done_d rep_rst_d rep_chg_d cmp_clk_d init_d]
++ [code4_b code3_b code2_b code1_b code0_b cal_done_b rep_rst_b rep_chg_b cmp_clk_b init_b] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=20p t_fall=20p
 
 * Buffer every output with a kit cell
@@ -64,6 +64,7 @@ xbufd cal_done cal_done_b vdd 0 sg13g2_buf_1
 xbufr rep_rst rep_rst_b vdd 0 sg13g2_buf_1
 xbufc rep_chg rep_chg_b vdd 0 sg13g2_buf_1
 xbufs cmp_clk cmp_clk_b vdd 0 sg13g2_buf_1
+xbufi init init_b vdd 0 sg13g2_buf_1
 cl4 code4 0 5f   $ wire estimate
 cl3 code3 0 5f   $ wire estimate
 cl2 code2 0 5f   $ wire estimate
@@ -73,10 +74,11 @@ cld cal_done 0 3f   $ wire estimate
 clr rep_rst 0 3f   $ wire estimate
 clc rep_chg 0 3f   $ wire estimate
 cls cmp_clk 0 3f   $ wire estimate
+cli init 0 3f   $ wire estimate
 
 .control
 set num_threads=1
-save clk_logic pd cmp code4 code3 code2 code1 code0 cal_done rep_rst rep_chg cmp_clk
+save clk_logic pd cmp code4 code3 code2 code1 code0 cal_done rep_rst rep_chg cmp_clk init
 
 * Run the one analysis the logic allows
 tran 10p 1.1u
@@ -87,6 +89,8 @@ let code = 16 * (v(code4)[last] gt 0.6) + 8 * (v(code3)[last] gt 0.6) + 4 * (v(c
 let done = v(cal_done)[last] gt 0.6
 echo "code = $&code"
 echo "cal_done = $&done"
+let init_end = v(init)[last] gt 0.6
+echo "init = $&init_end"
 
 * Time the finished search
 meas tran done_time when v(cal_done)=0.6 rise=1
