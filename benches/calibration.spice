@@ -32,13 +32,14 @@ xl6 ib6 ib6 vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cvcm vcm vss 30p
 
 * calibrator with the stages' switch gates on its code lines
-xcal clk rst_n pdi code_0 code_1 code_2 code_3 code_4 cal_done vdd vss calibrator
+xcal clk rst_n pdi code_0 code_1 code_2 code_3 code_4 cal_done init vdd vss calibrator
 cc0 code_0 vss 60f
 cc1 code_1 vss 120f
 cc2 code_2 vss 250f
 cc3 code_3 vss 500f
 cc4 code_4 vss 1p
 cdone cal_done vss 20f
+cinit init vss 150f
 
 .control
 set num_threads=1

@@ -75,7 +75,7 @@ iinj 0 vcm dc 0 ac 0
 * equalizer loading vcm, inputs terminated on vcm by the line's 50 Ohm a side
 rtp inp vcm 50
 rtn inn vcm 50
-xeq inp inn outp outn vcm {ks} {codes} ib1 ib2 ib3 ib4 ib5 ib6 pd pdb vdd vss equalizer
+xeq inp inn outp outn vcm {ks} {codes} ib1 ib2 ib3 ib4 ib5 ib6 pd pdb vss vdd vss equalizer
 clp outp vss {ADC}
 cln outn vss {ADC}
 .nodeset {" ".join(nodesets)}

@@ -44,7 +44,7 @@ rtn inn vcmb 50
         load = ADC if number == 3 else WIRE
         lines.append(f"""* stage {number}
 {bench.tie_lines(f"tk{number}", [f"k{number}_{bit}" for bit in range(3)], K_CODES[number - 1]).replace(" vdd vss ", " vdd0 vss ")}
-xs{number} {ip} {inn} {op} {on} vcm {ks} {codes} ib{2 * number - 1} ib{2 * number} pd pdb vdd{number} vss {cell} {params}
+xs{number} {ip} {inn} {op} {on} vcm {ks} {codes} ib{2 * number - 1} ib{2 * number} pd pdb vss vdd{number} vss {cell} {params}
 cl{number}p {op} vss {load}
 cl{number}n {on} vss {load}
 .nodeset v({op})={0.6 * supply:.3f} v({on})={0.6 * supply:.3f} v(xs{number}.sump)={0.6 * supply:.3f} v(xs{number}.sumn)={0.6 * supply:.3f} v(xs{number}.cmc)={0.5 * supply:.3f}

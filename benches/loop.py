@@ -48,15 +48,15 @@ vc3 c3 0 0
 vc4 c4 0 0
 
 * stage 2, loaded by stage 3's input
-xn2 vcmb vcmb sump2 sumn2 outp2 outn2 vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss stage_network {network(2)}
+xn2 vcmb vcmb sump2 sumn2 outp2 outn2 vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vss vdd vss stage_network {network(2)}
 xa2 sumn2 sump2 ampp2 ampn2 cmc2 ib3 pd pdb vdd vss opamp
 xc2 outp2 outn2 vcm cmc2 ib4 pd pdb vdd vss cmfb
-xl2 outp2 outn2 l2p l2n vcm k0 k1 k2 c0 c1 c2 c3 c4 il5 il6 pd pdb vdd vss stage {network(3)}
+xl2 outp2 outn2 l2p l2n vcm k0 k1 k2 c0 c1 c2 c3 c4 il5 il6 pd pdb vss vdd vss stage {network(3)}
 cl2p l2p vss 0.5p
 cl2n l2n vss 0.5p
 
 * stage 3, loaded by the ADC
-xn3 vcmb vcmb sump3 sumn3 outp3 outn3 vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss stage_network {network(3)}
+xn3 vcmb vcmb sump3 sumn3 outp3 outn3 vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vss vdd vss stage_network {network(3)}
 xa3 sumn3 sump3 ampp3 ampn3 cmc3 ib5 pd pdb vdd vss opamp
 xc3 outp3 outn3 vcm cmc3 ib6 pd pdb vdd vss cmfb
 cl3p outp3 vss 0.5p

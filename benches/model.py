@@ -139,7 +139,7 @@ def blocks_deck(supply, stages, probed, half, cells, code):
 .nodeset v(o{stage}p)={0.6 * supply:.3f} v(o{stage}n)={0.6 * supply:.3f} v(xs{stage}.{first})={0.6 * supply:.3f} v(xs{stage}.{second})={0.6 * supply:.3f}
 vi{stage}p i{stage}p vground dc 0 ac 0.5
 vi{stage}n i{stage}n vground dc 0 ac -0.5
-xs{stage} i{stage}p i{stage}n o{stage}p o{stage}n vcm {k} {codes} ib{2 * stage - 1} ib{2 * stage} pd pdb vdd vss {cells[stage - 1]}_probed {params}
+xs{stage} i{stage}p i{stage}n o{stage}p o{stage}n vcm {k} {codes} ib{2 * stage - 1} ib{2 * stage} pd pdb vss vdd vss {cells[stage - 1]}_probed {params}
 {load}
 
 {branch_lines(stage, values)}
@@ -274,7 +274,7 @@ rsn{k} sn{k} an{k} 50
 rtp{k} ap{k} vcm{k} 50
 rtn{k} an{k} vcm{k} 50
 xeq{k} ap{k} an{k} outp{k} outn{k} vcm{k} {knets}
-+ code_0 code_1 code_2 code_3 code_4 ib1_{k} ib2_{k} ib3_{k} ib4_{k} ib5_{k} ib6_{k} pd pdb vdd vss equalizer
++ code_0 code_1 code_2 code_3 code_4 ib1_{k} ib2_{k} ib3_{k} ib4_{k} ib5_{k} ib6_{k} pd pdb vss vdd vss equalizer
 cadcp{k} outp{k} vss {adc}
 cadcn{k} outn{k} vss {adc}
 

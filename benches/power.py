@@ -116,7 +116,7 @@ xpdb pdb pd vdd vss sg13g2_inv_2
 xpdi pdi pdb vdd vss sg13g2_inv_2
 xbias ib1 ib2 ib3 ib4 ib5 ib6 vcm pdi pdb vdd vss bias
 xeq inp inn outp outn vcm k1_0 k1_1 k1_2 k2_0 k2_1 k2_2 k3_0 k3_1 k3_2
-+ code_0 code_1 code_2 code_3 code_4 ib1 ib2 ib3 ib4 ib5 ib6 pdi pdb vdd vss equalizer
++ code_0 code_1 code_2 code_3 code_4 ib1 ib2 ib3 ib4 ib5 ib6 pdi pdb vss vdd vss equalizer
 {ties}
 
 .control

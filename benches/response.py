@@ -43,7 +43,7 @@ rtn bn vcm 50
 
 * equalizer and ADC load
 xeq bp bn outp outn vcm k1_0 k1_1 k1_2 k2_0 k2_1 k2_2 k3_0 k3_1 k3_2
-+ code_0 code_1 code_2 code_3 code_4 ib1 ib2 ib3 ib4 ib5 ib6 pd pdb vdd vss equalizer
++ code_0 code_1 code_2 code_3 code_4 ib1 ib2 ib3 ib4 ib5 ib6 pd pdb vss vdd vss equalizer
 cadcp outp vss 0.5p
 cadcn outn vss 0.5p
 

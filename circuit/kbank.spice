@@ -1,9 +1,9 @@
 * Orceq boost branches of one half stage
 
-.subckt kbank t k0 k1 k2 g1_0 g1_1 g1_2 g1_3 g1_4 g2_0 g2_1 g2_2 g2_3 g2_4 g4_0 g4_1 g4_2 g4_3 g4_4 vcm pd pdb vdd vss rt=1k cn=1p
-xb1 t k0 g1_0 g1_1 g1_2 g1_3 g1_4 vcm pd pdb vdd vss shunt_branch rt={rt} cn={cn} weight=1
-xb2 t k1 g2_0 g2_1 g2_2 g2_3 g2_4 vcm pd pdb vdd vss shunt_branch rt={rt} cn={cn} weight=2
-xb4 t k2 g4_0 g4_1 g4_2 g4_3 g4_4 vcm pd pdb vdd vss shunt_branch rt={rt} cn={cn} weight=4
+.subckt kbank t en1 en2 en4 g1_0 g1_1 g1_2 g1_3 g1_4 g2_0 g2_1 g2_2 g2_3 g2_4 g4_0 g4_1 g4_2 g4_3 g4_4 vcm pd pdb vdd vss rt=1k cn=1p
+xb1 t en1 g1_0 g1_1 g1_2 g1_3 g1_4 vcm pd pdb vdd vss shunt_branch rt={rt} cn={cn} weight=1
+xb2 t en2 g2_0 g2_1 g2_2 g2_3 g2_4 vcm pd pdb vdd vss shunt_branch rt={rt} cn={cn} weight=2
+xb4 t en4 g4_0 g4_1 g4_2 g4_3 g4_4 vcm pd pdb vdd vss shunt_branch rt={rt} cn={cn} weight=4
 .ends kbank
 
 * One binary-weighted branch
@@ -27,22 +27,31 @@ xhp top pdb vcm vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 cw top vss {2f + weight*1f}
 .ends shunt_branch
 
-* Segment gates of one stage, code bit and branch enable
-* Both halves of a stage share them, so each gate drives two segment switches.
-.subckt kgates k0 k1 k2 c0 c1 c2 c3 c4 g1_0 g1_1 g1_2 g1_3 g1_4 g2_0 g2_1 g2_2 g2_3 g2_4 g4_0 g4_1 g4_2 g4_3 g4_4 vdd vss
-xg1_0 g1_0 c0 k0 vdd vss sg13g2_and2_1
-xg1_1 g1_1 c1 k0 vdd vss sg13g2_and2_1
-xg1_2 g1_2 c2 k0 vdd vss sg13g2_and2_1
-xg1_3 g1_3 c3 k0 vdd vss sg13g2_and2_1
-xg1_4 g1_4 c4 k0 vdd vss sg13g2_and2_1
-xg2_0 g2_0 c0 k1 vdd vss sg13g2_and2_1
-xg2_1 g2_1 c1 k1 vdd vss sg13g2_and2_1
-xg2_2 g2_2 c2 k1 vdd vss sg13g2_and2_1
-xg2_3 g2_3 c3 k1 vdd vss sg13g2_and2_1
-xg2_4 g2_4 c4 k1 vdd vss sg13g2_and2_1
-xg4_0 g4_0 c0 k2 vdd vss sg13g2_and2_1
-xg4_1 g4_1 c1 k2 vdd vss sg13g2_and2_1
-xg4_2 g4_2 c2 k2 vdd vss sg13g2_and2_1
-xg4_3 g4_3 c3 k2 vdd vss sg13g2_and2_1
-xg4_4 g4_4 c4 k2 vdd vss sg13g2_and2_1
+* Segment gates and branch enables of one stage
+* Both halves of a stage share them, so each gate drives two switches. init holds every
+* switch on from reset to the first search, so that no bottom plate keeps the voltage of
+* the supply ramp, which would drain the held nodes through its off switch in a sleep.
+.subckt kgates k0 k1 k2 c0 c1 c2 c3 c4 en1 en2 en4 g1_0 g1_1 g1_2 g1_3 g1_4 g2_0 g2_1 g2_2 g2_3 g2_4 g4_0 g4_1 g4_2 g4_3 g4_4 init vdd vss
+
+* branch enables
+xe1 en1 k0 init vdd vss sg13g2_or2_1
+xe2 en2 k1 init vdd vss sg13g2_or2_1
+xe4 en4 k2 init vdd vss sg13g2_or2_1
+
+* segment gates
+xg1_0 g1_0 c0 k0 init vdd vss sg13g2_a21o_1
+xg1_1 g1_1 c1 k0 init vdd vss sg13g2_a21o_1
+xg1_2 g1_2 c2 k0 init vdd vss sg13g2_a21o_1
+xg1_3 g1_3 c3 k0 init vdd vss sg13g2_a21o_1
+xg1_4 g1_4 c4 k0 init vdd vss sg13g2_a21o_1
+xg2_0 g2_0 c0 k1 init vdd vss sg13g2_a21o_1
+xg2_1 g2_1 c1 k1 init vdd vss sg13g2_a21o_1
+xg2_2 g2_2 c2 k1 init vdd vss sg13g2_a21o_1
+xg2_3 g2_3 c3 k1 init vdd vss sg13g2_a21o_1
+xg2_4 g2_4 c4 k1 init vdd vss sg13g2_a21o_1
+xg4_0 g4_0 c0 k2 init vdd vss sg13g2_a21o_1
+xg4_1 g4_1 c1 k2 init vdd vss sg13g2_a21o_1
+xg4_2 g4_2 c2 k2 init vdd vss sg13g2_a21o_1
+xg4_3 g4_3 c3 k2 init vdd vss sg13g2_a21o_1
+xg4_4 g4_4 c4 k2 init vdd vss sg13g2_a21o_1
 .ends kgates

@@ -1,6 +1,6 @@
 * Orceq equalizer stage
 
-.subckt stage_network inp inn sump sumn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss ri=4k ra=2.8k rb=1.2k rt=1k cn=1p cf=50f
+.subckt stage_network inp inn sump sumn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb init vdd vss ri=4k ra=2.8k rb=1.2k rt=1k cn=1p cf=50f
 .param wr=2u
 .param lri={(ri - 2*35e-6/wr)*(wr+0.006u)/260}
 .param lra={(ra - 2*35e-6/wr)*(wr+0.006u)/260}
@@ -18,9 +18,9 @@ xran sumn tn vss rppd w={wr} l={lra}
 xrbn tn outn vss rppd w={wr} l={lrb}
 
 * boost branches
-xkg k0 k1 k2 c0 c1 c2 c3 c4 g1_0 g1_1 g1_2 g1_3 g1_4 g2_0 g2_1 g2_2 g2_3 g2_4 g4_0 g4_1 g4_2 g4_3 g4_4 vdd vss kgates
-xkp tp k0 k1 k2 g1_0 g1_1 g1_2 g1_3 g1_4 g2_0 g2_1 g2_2 g2_3 g2_4 g4_0 g4_1 g4_2 g4_3 g4_4 vcm pd pdb vdd vss kbank rt={rt} cn={cn}
-xkn tn k0 k1 k2 g1_0 g1_1 g1_2 g1_3 g1_4 g2_0 g2_1 g2_2 g2_3 g2_4 g4_0 g4_1 g4_2 g4_3 g4_4 vcm pd pdb vdd vss kbank rt={rt} cn={cn}
+xkg k0 k1 k2 c0 c1 c2 c3 c4 en1 en2 en4 g1_0 g1_1 g1_2 g1_3 g1_4 g2_0 g2_1 g2_2 g2_3 g2_4 g4_0 g4_1 g4_2 g4_3 g4_4 init vdd vss kgates
+xkp tp en1 en2 en4 g1_0 g1_1 g1_2 g1_3 g1_4 g2_0 g2_1 g2_2 g2_3 g2_4 g4_0 g4_1 g4_2 g4_3 g4_4 vcm pd pdb vdd vss kbank rt={rt} cn={cn}
+xkn tn en1 en2 en4 g1_0 g1_1 g1_2 g1_3 g1_4 g2_0 g2_1 g2_2 g2_3 g2_4 g4_0 g4_1 g4_2 g4_3 g4_4 vcm pd pdb vdd vss kbank rt={rt} cn={cn}
 
 * lead capacitors, Cf*(Ra+Rb) = Cin*R_I at code 0
 xcfp outp sump cap_cmim w={scf} l={scf}
@@ -43,16 +43,16 @@ cwo2 outn vss 10f
 .ends stage_network
 
 * The stability bench opens the loop between the amplifier and the network.
-.subckt stage inp inn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 ibo ibc pd pdb vdd vss ri=4k ra=2.8k rb=1.2k rt=1k cn=1p cf=50f
-xnet inp inn sump sumn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss stage_network
+.subckt stage inp inn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 ibo ibc pd pdb init vdd vss ri=4k ra=2.8k rb=1.2k rt=1k cn=1p cf=50f
+xnet inp inn sump sumn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb init vdd vss stage_network
 + ri={ri} ra={ra} rb={rb} rt={rt} cn={cn} cf={cf}
 xamp sumn sump outp outn cmc ibo pd pdb vdd vss opamp
 xcm outp outn vcm cmc ibc pd pdb vdd vss cmfb
 .ends stage
 
 * Stage with the quarter-size op-amp and CMFB
-.subckt stage_q inp inn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 ibo ibc pd pdb vdd vss ri=4k ra=2.8k rb=1.2k rt=1k cn=1p cf=50f
-xnet inp inn sump sumn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss stage_network
+.subckt stage_q inp inn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 ibo ibc pd pdb init vdd vss ri=4k ra=2.8k rb=1.2k rt=1k cn=1p cf=50f
+xnet inp inn sump sumn outp outn vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb init vdd vss stage_network
 + ri={ri} ra={ra} rb={rb} rt={rt} cn={cn} cf={cf}
 xamp sumn sump outp outn cmc ibo pd pdb vdd vss opamp_q
 xcm outp outn vcm cmc ibc pd pdb vdd vss cmfb_q

@@ -59,12 +59,12 @@ rt1n i1n vcmb 50
         lines.append(f"* stage {s}, {stage['cell']}, its inputs and amplifier inputs through probes")
         lines.append(f"vsp{s} inp{s} {inputs.split()[0]} dc 0 ac 0\nvsn{s} inn{s} {inputs.split()[1]} dc 0 ac 0")
         lines.append(f"vip{s} sumn{s} ap{s} 0\nvin{s} sump{s} an{s} 0")
-        lines.append(f"xn{s} inp{s} inn{s} sump{s} sumn{s} outp{s} outn{s} vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vdd vss stage_network {values(stage)}")
+        lines.append(f"xn{s} inp{s} inn{s} sump{s} sumn{s} outp{s} outn{s} vcm k0 k1 k2 c0 c1 c2 c3 c4 pd pdb vss vdd vss stage_network {values(stage)}")
         lines.append(f"xa{s} ap{s} an{s} ampp{s} ampn{s} cmc{s} ib{2 * s - 1} pd pdb vdd vss {amp}")
         lines.append(f"xc{s} outp{s} outn{s} vcm cmc{s} ib{2 * s} pd pdb vdd vss {cmfb}")
         if s < 3:
             load = stages[s]
-            lines.append(f"xl{s} outp{s} outn{s} l{s}p l{s}n vcm vss vss vss c0 c1 c2 c3 c4 il{2 * s - 1} il{2 * s} pd pdb vdd vss {load['cell']} {values(load)}")
+            lines.append(f"xl{s} outp{s} outn{s} l{s}p l{s}n vcm vss vss vss c0 c1 c2 c3 c4 il{2 * s - 1} il{2 * s} pd pdb vss vdd vss {load['cell']} {values(load)}")
             lines.append(f"cw{s}p outp{s} vss {WIRE}\ncw{s}n outn{s} vss {WIRE}")
             lines.append(f".nodeset v(l{s}p)=0.68 v(l{s}n)=0.68 v(xl{s}.sump)=0.68 v(xl{s}.sumn)=0.68 v(xl{s}.cmc)=0.62"
                          f" v(xl{s}.xamp.x1p)=0.6 v(xl{s}.xamp.x1n)=0.6 v(xl{s}.xamp.tail)=0.16")
