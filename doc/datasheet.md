@@ -20,7 +20,7 @@ A constant-gm reference on rppd biases every op-amp, so the op-amp bandwidth tra
 
 ## Calibration
 
-At power-on a successive-approximation search sets the capacitor code against a replica RC built from the same rppd and cap_cmim units. The search starts 40 clocks after rst_n is released with pd low. Each bit takes four clocks: the replica capacitor is reset, charged from vdd for exactly one clock period, and compared with a fixed ratio of vdd. A capacitor voltage above the threshold means that RC is short, so the trial bit is kept. The threshold is shifted by half a code step, so the search rounds. cal_done rises one clock after the last bit, about 60 clocks after the release, and the clock gate at the pin (a NOR2 of pd and cal_done enabling a NAND2 and an inverter) then stops the clock inside the macro.
+At power-on a successive-approximation search sets the capacitor code against a replica RC built from the same rppd and cap_cmim units. The search starts 40 clocks after rst_n is released with pd low. Each bit takes four clocks: the replica capacitor is reset, charged from vdd for exactly one clock period, and compared with a fixed ratio of vdd. A capacitor voltage above the threshold means that RC is short, so the trial bit is kept. The threshold is shifted by half a code step, so the search rounds. cal_done rises one clock after the last bit, about 60 clocks after the release, and the clock gate at the pin (a NOR2 of pd and cal_done enabling a NAND2 and an inverter) then stops the clock inside the macro. From reset until the search starts, every segment and branch switch of the stages is held on, whatever the k code, so each capacitor's bottom plate starts at vss and none keeps the voltage of the supply ramp into a later power-down.
 
 The code is held through power-down, and only rst_n starts a new search. A pd pulse during a search returns the logic to its wait, and the search starts again from the top bit once pd is low for 40 clocks.
 

@@ -61,3 +61,26 @@ wp1 falls by about 2.4% from 0 to 85 C with the code held, because rppd and cap_
 ## Simulation time of the segment gates
 
 With one AND cell per segment in every bank (90 in the equalizer), a 9.5 µs transient of the equalizer alone took 24.8 s against 9.9 s without the cells (schematic, `signoff sim --schematic` of a probe bench, not committed, run before commit 99feea4), and the power bench, slowed also by the extraction of the drawn op-amp that landed at the same time, went from about 4 to 17 minutes a corner (run not recorded, written at 6e8d621, the slower runs with the extracted op-amp and CMFB). The gates depend only on the code bit and the branch enable, which both halves of a stage share, so each stage now has one set of 15 gates (kgates in circuit/kbank.spice) that drives both halves. The switches and the figures of the trim bench are unchanged.
+
+## Bottom plates at power-on
+
+The capacitors of the branches that the k code disables, and of the segments that the code leaves off, floated from power-on. The supply ramp lifted their bottom plates with their top plates to about 0.65 V at fast, and in a sleep each such plate drains the held node above it through its off switch (design review R39). Every segment and branch switch of the stages is now on from reset until the first search starts, so each plate is grounded through its own switch. The calibrator's init output holds them (en = k or init, segment = code bit and k, or init), and circuit/kbank.spice builds the gates from the kit's OR2 and A21O cells.
+
+The plates were read in a probe deck of the whole macro from power-on at fast. The supply ramps to 200 ns, rst_n is released at 301 ns, the k codes are those of 100 m (2, 7 and 2) and the input is 0.25 V differential DC on vcm. The op-amp and CMFB are extracted. The reads are at 615 ns, the end of the 40-clock wait, and at 815 ns, after cal_done. The deck was run with `signoff sim` on a configuration that holds the library part of signoff/orceq.toml and the deck, at commit 5a87c8e (before) and on the circuits of commit 75cb37f (after). It is not committed. Both runs calibrate to code 21. Voltages are in mV, p half.
+
+| Plate | Before, end of wait | Before, after cal_done | After, end of wait | After, after cal_done |
+|---|---|---|---|---|
+| stage 1, weight 1, fixed part (disabled) | 665.6 | 632.9 | 0.48 | 128.6 |
+| stage 1, weight 4, fixed part (disabled) | 665.3 | 632.4 | 0.45 | 128.6 |
+| stage 3, weight 1, fixed part (disabled) | 648.7 | 636.8 | 0.00 | 4.31 |
+| stage 3, weight 4, fixed part (disabled) | 628.1 | 608.1 | 0.00 | 4.09 |
+| stage 1, weight 2, segment 1 (off at code 21) | 665.0 | 68.8 | 0.49 | 22.1 |
+| stage 1, weight 2, segment 3 (off at code 21) | 665.1 | 125.8 | 0.50 | 57.1 |
+| stage 3, weight 2, segment 1 (off at code 21) | 660.0 | −18.6 | 0.00 | −23.1 |
+| stage 3, weight 2, segment 3 (off at code 21) | 654.2 | −4.5 | 0.00 | −17.6 |
+
+At the end of the wait every plate of the three stages, on both halves, is within 0.52 mV of vss, against up to 892 mV before. In stage 3 the disabled plates stay within 4.3 mV of vss after cal_done. The segments that the code leaves off were switched on by some trial in both runs, and what they carry after cal_done comes from the trials, mostly the charge that their switches inject as they open.
+
+Stage 1's disabled plates do not stay at vss. Its T node is still 140 mV below its settled level when init falls (0.58 V against 0.72 V), because with every capacitor on it charges with a time constant of about 240 ns after the supply ramp. The floating plates then follow the top as it settles, and end 129 mV above vss. Holding init until cal_done, tried on a copy of the logic and not committed, leaves 45 mV. Stage 1 therefore needs a longer wait, or a release of rst_n well after the supply has settled, before its plates start at vss. This is still open.
+
+The forced switches leave the calibration itself alone. On the probe deck the replica's first trial reads 887.11 mV against a threshold of 832.73 mV in both runs, and vcm at that strobe differs by 0.42 mV. `signoff sim signoff/orceq.toml trim --corner tt --samples 0` gives the same figures on the circuits of commit 75cb37f as on commit 5a87c8e (codes 12, 29 and 2 at RC scales 1, 0.7 and 1.3, wp1 errors −1.056, −1.013 and −1.206% at scale 1), both runs made for this note on the schematic. `signoff sim signoff/orceq.toml reset_pd --corner tt --samples 0` on the circuits of commit 75cb37f calibrates to code 12 after a reset under pd, equal to its power-on code.

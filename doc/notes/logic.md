@@ -34,6 +34,24 @@ These come from `signoff sim signoff/orceq.toml logic --out build/sim_logic` and
 
 The flow routed with no violation. With the 5% derate, setup slack is 2.836 ns at slow and 3.316 ns at fast, and hold slack 0.437 and 0.183 ns. The worst setup path at both corners is now cal_done against its own output delay (arrival 0.864 ns after the logic clock at slow).
 
+## Bank switches held on after reset
+
+cal_sar drives init, which holds every segment and branch switch of the stages on from reset until the first search starts (en = k or init, segment = code bit and k, or init, in kgates of circuit/kbank.spice). init is a register that rst_n sets asynchronously and that the clock edge starting the search clears. pd never sets it. A search that pd interrupts therefore restarts from its wait with init low, because every plate has already been grounded and a segment that a trial opened since then opened from vss. Only a new rst_n sets init again. In the flow's netlist init is the inverted output of a reset flip-flop through an output buffer, so it cannot glitch.
+
+The bench checks that init is high in reset and until the first search, falls once, on the edge that starts that search (the 40th or 41st after the release), is low through every search and after cal_done, never rises while rst_n is high, and is never unknown. A gate-level netlist can take the start edge just after pd rises, as it can take the cal_done edge. init then falls on an edge that the bench did not count, which it accepts when pd rose less than half a period plus the settling time before that edge. Three planted variants of the RTL, tried on copies and not committed, each failed the RTL run: init set again by pd, init cleared one clock late, and init set again by cal_done.
+
+With this change the slow netlist took the cal_done edge in pd_mid_search when pd rose 7.7 ns after edge 59, 0.3 ns ahead of the logic's edge 60, and the case failed with "cal_done set by pd". pd_last_bit already accepts a finished search when pd rises up to half a period plus the settling time before the cal_done edge, and the architecture allows either outcome at any pd instant as long as the code is complete. pd_mid_search now judges cal_done with that same window, and the code check that follows still requires the complete code.
+
+`SIGNOFF_DIR=build/r39/logic bash rtl/run_logic.sh` at the working tree of commit 5e355df:
+
+| Run | Searches | Failures | Unknown outputs | Starts after 41 clocks |
+|---|---|---|---|---|
+| RTL, gate at typical delays | 1,382 | 0 | 0 | 0 |
+| Gate level, slow | 1,382 | 0 | 0 | 9 |
+| Gate level, fast | 1,382 | 0 | 0 | 5 |
+
+The flow's timing and DRC (`signoff sim signoff/orceq.toml flow`) were not rerun with init.
+
 ## Constraints
 
 Every input is timed against the logic clock with a maximum input delay of 1.6 ns and a minimum of 0.4 ns. rst_n and pd are asynchronous, but timing them from an edge reports the recovery and removal checks at the clear pins. Outputs have a maximum output delay of 1.6 ns and a minimum of 0.
