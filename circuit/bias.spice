@@ -65,11 +65,11 @@ xbp2 ibb pdl vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * Always on. When active, the follower's far lower output resistance sets vcm and this
 * amplifier idles within its offset. In power-down it holds vcm and the 34 pF of held
 * nodes, which form its one dominant pole.
-xst stail vref vss vss sg13_lv_nmos w=0.3u l=16u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ about 0.7 x the generator's current, xmt's width in saturation
-xs1 sx vref stail vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ 8 um2, offset sigma about the follower's
+xst stail vref vss vss sg13_lv_nmos w=0.3u l=32u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ about 0.4 x the generator's current, 0.5 uA at fast within the power-down budget
+xs1 sx vref stail vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ 8 um2, offset sigma below the follower's
 xs2 vcm vcm stail vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ matches xs1
-xs3 sx sx vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ long, for little mismatch and output conductance
-xs4 vcm sx vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs3 sx sx vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 $ W/L 1, so the pair keeps its Vds at slow
+xs4 vcm sx vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * entry delay
 * pdl rises at three times the stages' delay, once they have shut, and falls with it.
