@@ -83,4 +83,18 @@ At the end of the wait every plate of the three stages, on both halves, is withi
 
 Stage 1's disabled plates do not stay at vss. Its T node is still 140 mV below its settled level when init falls (0.58 V against 0.72 V), because with every capacitor on it charges with a time constant of about 240 ns after the supply ramp. The floating plates then follow the top as it settles, and end 129 mV above vss. Holding init until cal_done, tried on a copy of the logic and not committed, leaves 45 mV. Stage 1 therefore needs a longer wait, or a release of rst_n well after the supply has settled, before its plates start at vss. This is still open.
 
+The power bench at fast (`signoff sim signoff/orceq.toml power --corner fast --samples 0`, op-amp and CMFB extracted) was run on commit 5a87c8e and on the circuits of commit 75cb37f for this note. The held common modes below are the largest of the six held nodes, in mV from the active level, in the 30 µs sleep that starts at 1.3 µs, read from the bench's record of the held common modes.
+
+| Figure | Before | After |
+|---|---|---|
+| held, 20 ns after pd | −49.67 | −46.77 |
+| held, 2 µs | −43.88 | −28.78 |
+| held, 10 µs | −68.28 | −20.71 |
+| held, 31.2 µs | −31.49 | −15.45 |
+| held_cm row | 68.65 | 46.77 |
+| power-down current, clock running (µA) | 3.44 | 3.60 |
+| wake-up after the 30 µs sleep (ns) | 190.79 | 190.72 |
+
+Before the change the held nodes kept falling for about 10 µs after the entry, as the floating plates drained them. After it they only recover from the entry, so the held_cm row is now set by the entry kick of design review R38 and still misses its 20 mV. The power-down current rose by 0.16 µA, which is taken to be the leakage of the added kit cells (45 A21O and 9 OR2 cells in place of 45 AND2 cells, and one BUF4); no run separated it.
+
 The forced switches leave the calibration itself alone. On the probe deck the replica's first trial reads 887.11 mV against a threshold of 832.73 mV in both runs, and vcm at that strobe differs by 0.42 mV. `signoff sim signoff/orceq.toml trim --corner tt --samples 0` gives the same figures on the circuits of commit 75cb37f as on commit 5a87c8e (codes 12, 29 and 2 at RC scales 1, 0.7 and 1.3, wp1 errors −1.056, −1.013 and −1.206% at scale 1), both runs made for this note on the schematic. `signoff sim signoff/orceq.toml reset_pd --corner tt --samples 0` on the circuits of commit 75cb37f calibrates to code 12 after a reset under pd, equal to its power-on code.
