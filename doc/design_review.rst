@@ -175,7 +175,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R39
      - Bottom plates of disabled k branches and off segments keep the voltage that the supply ramp gave them and drain the held nodes through their off switches for the whole sleep, about 10 mV/µs at fast.
      - fails held_cm even after R38
-     - Every segment and branch switch is on from reset until the first search starts (the calibrator's init output, en = k or init, segment = code bit and k, or init). At fast every plate is within 0.52 mV of vss at the end of the wait, against up to 892 mV before, and stage 3's disabled plates stay within 4.3 mV after cal_done. Stage 1's T node is still settling when init falls, so its disabled plates end 129 mV above vss (probe deck of the whole macro at commit 75cb37f, in the calibration notes).
+     - Every segment and branch switch is on from reset until the first search starts (the calibrator's init output, en = k or init, segment = code bit and k, or init). At fast every plate is within 0.52 mV of vss at the end of the wait, against up to 892 mV before, and stage 3's disabled plates stay within 4.3 mV after cal_done. Stage 1's T node is still settling when init falls, so its disabled plates end 129 mV above vss (probe deck of the whole macro at commit 75cb37f, in the calibration notes). The power bench at fast no longer shows the held nodes falling through the sleep, and its held_cm of 46.8 mV comes from the entry kick of R38.
      - open: stage 1's plates, then the power bench and held_dc (signoff/pending, review_R39)
    * - R40
      - The sleeping nodes are tied to vref while the active common mode is vref plus the follower's and the CMFB's offsets, and the CMFB is one pair whose split follows the loads' demand.
