@@ -50,7 +50,7 @@ With this change the slow netlist took the cal_done edge in pd_mid_search when p
 | Gate level, slow | 1,382 | 0 | 0 | 9 |
 | Gate level, fast | 1,382 | 0 | 0 | 5 |
 
-The flow's timing and DRC (`signoff sim signoff/orceq.toml flow`) were not rerun with init.
+`signoff sim signoff/orceq.toml flow --out build/r39/flow_signoff` at commit 82ff63b routed the logic with init with no violation. With the 5% derate, setup slack is 2.806 ns at slow and 3.306 ns at fast, and hold slack 0.419 and 0.177 ns.
 
 ## Constraints
 
