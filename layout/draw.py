@@ -281,12 +281,11 @@ class PairSlot(Slot):
         nets = {"a": nets_a, "b": nets_b}
         self.source = nets_a[2]
         self.drains = (nets_b[0], nets_a[0])
+        # Tie the dummies' gates to the source: netgen drops a device shorted on every terminal, not one gated by vss.
         self.dummy_gate = self.source
         self.gates = [self.dummy_gate]
         self.strips = [self.source, self.source]
-        self.units = []
         for side in order:
-            self.units.append((nets[side][1], len(self.gates), len(self.gates) + unit))
             self.gates += [nets[side][1]] * unit
             self.strips += [nets[side][0] if k % 2 == 0 else self.source for k in range(unit)]
         self.gates.append(self.dummy_gate)
