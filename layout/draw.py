@@ -45,7 +45,7 @@ PLACEMENT = {
                 ("mirror", ("abba", "xm6p", "xm6n", 4, 1)),
                 ("mirror", ("abba", "xm4p", "xm4n", 1, 1)),
                 ("mirror", "xm5n"), ("mirror", "xmpd4"), ("mirror", ("xmhead", 2, 1)),
-                "tap"],
+                "tap", "xmi1p", "xmn3", "xmn4", "xmi2p", "xmpull", "tap"],
         "bottom": ["tap",
                    ("xmfoot", 2, 0),
                    ("abba", "xm7p", "xm7n", 11, 0),
@@ -54,7 +54,8 @@ PLACEMENT = {
                    ("mirror", "xmpd1"), ("mirror", ("xm0", 4, 2)), ("mirror", ("xm0", 4, 3)), ("mirror", "xm8n"),
                    ("mirror", ("abba", "xm7p", "xm7n", 11, 1)),
                    ("mirror", ("xmfoot", 2, 1)),
-                   "xmlinkn", "xrg", "tap"],
+                   "xmlinkn", "xmfeed", "xrg", "tap",
+                   "xmramp", "xmpd5", "xmsense", "xmi1n", "xmn1", "xmn2", "xmi2n", "tap"],
     },
     "cmfb": {
         "top": ["xcsp", "xrsp", "tap",
@@ -186,12 +187,15 @@ def channel_band(wf, index):
 
 
 def kit_device(kit, name):
-    """The kit cell, its largest active, its gate fingers and its source and drain strips."""
+    """The kit cell, its active's extent, its gate fingers and its source and drain strips."""
     device = kit.cells[name]
-    active = max(layer_boxes(device, ACTIV), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    boxes = layer_boxes(device, ACTIV)
+    # A finger narrower than a contact has wider active at its contacts, so take the extent of all of it.
+    active = (min(box[0] for box in boxes), min(box[1] for box in boxes),
+              max(box[2] for box in boxes), max(box[3] for box in boxes))
     height = active[3] - active[1]
     gates = [box for box in layer_boxes(device, POLY) if box[3] - box[1] > height]
-    strips = [box for box in layer_boxes(device, METAL[1]) if box[1] <= 0 and box[3] >= height]
+    strips = [box for box in layer_boxes(device, METAL[1]) if box[1] <= active[1] + 0.05 and box[3] >= active[3] - 0.05]
     strips = sorted({(box[0], box[2]) for box in strips})
     return device, active, gates, strips
 
@@ -211,8 +215,8 @@ class MosSlot(Slot):
 
     def draw(self, cell, kit, place):
         drain, gate, source, _ = self.nets
-        device, _, gates, strips = kit_device(kit, self.cell)
-        wf = self.finger_width
+        device, active, gates, strips = kit_device(kit, self.cell)
+        wf = active[3]
         offset = (self.width - self.active) / 2
         bands = {"gate": GATE_BAND, "drain": channel_band(wf, 0), "source": channel_band(wf, 1)}
         top = bands["source"][1] + 0.2
@@ -238,7 +242,7 @@ class MosSlot(Slot):
         for index, (sx0, sx1) in enumerate(strips):
             band = bands["source" if index % 2 == 0 else "drain"]
             centre = (sx0 + sx1) / 2
-            put(METAL[1], sx0, wf, sx1, band[1])
+            put(METAL[1], sx0, 0, sx1, band[1])
             put(METAL[1], centre - 0.12, band[0], centre + 0.12, band[1])
             put(VIA[1], centre - 0.095, (band[0] + band[1]) / 2 - 0.095, centre + 0.095, (band[0] + band[1]) / 2 + 0.095)
         for low, high in bands.values():
