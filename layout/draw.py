@@ -624,15 +624,20 @@ def track_order(nets, rows, slots):
     """Channel tracks from the bottom row up.
 
     The pair's gate nets that only its own row reaches lie next to that row. Nets of both rows sit in the
-    middle, p nets below and n nets above in mirrored order, so each p net's neighbours mirror its twin's.
+    middle, p nets below and n nets above in mirrored order. The innermost twins lie side by side at the
+    centre, so a jog of either crosses the other's track and no other, and the shared nets go between them
+    and the outer twins, wide ones inside.
     """
     signals = [net for net in nets if net not in ("vdd", "vss")]
     shared = [net for net in signals if len(rows[net]) == 2]
     twins = sorted(net for net in shared if net.endswith("p") and twin(net) in shared)
     commons = [net for net in shared if net not in twins and twin(net) not in twins]
     narrow = [net for net in commons if net not in WIDE]
-    commons = narrow[::2] + [net for net in commons if net in WIDE] + narrow[1::2][::-1]
-    middle = twins + commons + [twin(net) for net in reversed(twins)]
+    wide = [net for net in commons if net in WIDE]
+    below = narrow[::2] + wide[::2]
+    above = wide[1::2][::-1] + narrow[1::2][::-1]
+    middle = twins[:-1] + below + twins[-1:] + [twin(net) for net in twins[-1:]] + above
+    middle += [twin(net) for net in reversed(twins[:-1])]
 
     def inputs(side):
         return [net for slot in slots[side] if isinstance(slot, PairSlot) for net in slot.inputs
