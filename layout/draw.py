@@ -30,6 +30,7 @@ WIDE = {"vdd", "vss", "head", "foot", "outp", "outn", "tail"}
 # Placement of each cell, left to right.
 # A row entry is a device name, or (name, units) to split a device into equal units,
 # or ("abba", a, b, units) for a common-centroid pair, ("abba", a, b, units, half) for one half of it,
+# ("abba", a, b, units, half, c) for a half with one of c's two units at its middle,
 # ("pair", a, b, units) for a common-centroid pair on one diffusion with a dummy finger at each end,
 # ("mirror", entry) for an entry drawn mirrored, and "centre" or ("centre", entry) where the rows are aligned.
 # Sizes and nets come from the schematic, so a changed finger count needs no edit here.
@@ -39,11 +40,11 @@ PLACEMENT = {
     "opamp": {
         "top": ["tap", "xmlinkp",
                 ("xmhead", 2, 0), "xmpd3", "xm5p",
-                ("abba", "xm4p", "xm4n", 1, 0),
+                ("abba", "xm4p", "xm4n", 1, 0, "xm3"),
                 ("abba", "xm6p", "xm6n", 4, 0),
                 "xcp", "xrzp", "centre", ("mirror", "xrzn"), ("mirror", "xcn"),
                 ("mirror", ("abba", "xm6p", "xm6n", 4, 1)),
-                ("mirror", ("abba", "xm4p", "xm4n", 1, 1)),
+                ("mirror", ("abba", "xm4p", "xm4n", 1, 1, "xm3")),
                 ("mirror", "xm5n"), ("mirror", "xmpd4"), ("mirror", ("xmhead", 2, 1)),
                 "tap", "xmi1p", "xmn3", "xmn4", "xmi2p", "xmpull", "tap"],
         "bottom": ["tap",
@@ -59,14 +60,16 @@ PLACEMENT = {
     },
     "cmfb": {
         "top": ["xcsp", "xrsp", "tap",
-                ("abba", "xm3", "xm4", 1),
+                "xm13", "xm14", "xm5",
                 "xmpd2", "xmpd3",
-                "tap", "xrsn", "xcsn"],
+                "tap", "xrsn", "xcsn", "xcz"],
         "bottom": ["tap",
                    ("xmfoot", 2, 0),
                    ("pair", "xm1", "xm2", 2),
                    ("xm0", 2, 0), "xmb1", ("xm0", 2, 1),
-                   "xmpd1",
+                   ("abba", "xm11", "xm12", 1), "xm10",
+                   ("xm7", 2, 0), "xm6", ("xm7", 2, 1),
+                   "xmpd1", "xmpd4",
                    ("xmfoot", 2, 1),
                    "tap"],
     },
@@ -339,23 +342,24 @@ class PairSlot(Slot):
         for strip in (strips[0], strips[-1]):
             put(METAL[1], strip[0], wf, strip[1], wf + 0.46)
 
-        # Join the outer side's runs on Metal2 over the inner run
+        # Join the outer side's runs on Metal2 over the inner run when the inner side needs no jog
         b_gate, a_gate = self.inputs
         a_runs = [(centres[first] + centres[last - 1]) / 2 for first, last in runs if self.gates[first] == a_gate]
         b_runs = [(centres[first] + centres[last - 1]) / 2 for first, last in runs if self.gates[first] == b_gate]
-        if len(b_runs) != 1:
-            raise SystemExit(f"{self.cell}: the inner side needs exactly one run of gates")
-        for x in a_runs:
-            put(VIA[1], x - 0.095, wf + 0.235, x + 0.095, wf + 0.425)
-        put(METAL[2], a_runs[0] - 0.2, wf + 0.18, a_runs[-1] + 0.2, wf + 0.48)
+        if b_gate in self.local:
+            if len(b_runs) != 1:
+                raise SystemExit(f"{self.cell}: the inner side needs exactly one run of gates")
+            for x in a_runs:
+                put(VIA[1], x - 0.095, wf + 0.235, x + 0.095, wf + 0.425)
+            put(METAL[2], a_runs[0] - 0.2, wf + 0.18, a_runs[-1] + 0.2, wf + 0.48)
+            a_runs = a_runs[:1]
 
-        # Label an input that nothing else uses where it is, or jog it up to its track
-        for net, x, layer in ((a_gate, a_runs[0], 2), (b_gate, b_runs[0], 1)):
-            if net == b_gate and net not in self.local:
-                raise SystemExit(f"{self.cell}: {net} reaches other devices, and its jog would meet the Metal2 of {a_gate}")
-            if net in self.local:
-                place.label(cell, net, METAL[layer], x + offset - 0.15, top - (wf + 0.46), x + offset + 0.15, top - (wf + 0.20))
-            else:
+        # Label an input that nothing else uses where it is, or jog each of its runs up to its track
+        for net, spots, layer in ((a_gate, a_runs, 2 if b_gate in self.local else 1), (b_gate, b_runs, 1)):
+            for x in spots:
+                if net in self.local:
+                    place.label(cell, net, METAL[layer], x + offset - 0.15, top - (wf + 0.46), x + offset + 0.15, top - (wf + 0.20))
+                    break
                 self.jogs.append((net, x + offset, top - (wf + 0.33), layer))
 
         # Strap sources and drains on the far side and lead them round the active's ends
@@ -524,7 +528,13 @@ def expand(entry, devices, kit):
         if len(order) % 4:
             raise SystemExit(f"{first} and {second} do not split into two balanced halves")
         half = len(order) // 2
-        return order[:half] if entry[4] == 0 else order[half:]
+        order = order[:half] if entry[4] == 0 else order[half:]
+        if len(entry) == 6:
+            centre = expand_units(entry[5], devices, kit, unit)
+            if len(centre) != 2:
+                raise SystemExit(f"{entry[5]} does not split into two units of {unit}")
+            order.insert(len(order) // 2, centre[entry[4]])
+        return order
     if entry[0] == "pair":
         return [PairSlot(kit, devices, *entry[1:4])]
     name, parts, index = entry
@@ -538,7 +548,9 @@ def entry_devices(entry):
         return {entry}
     if entry[0] in ("mirror", "centre"):
         return entry_devices(entry[1])
-    if entry[0] in ("abba", "pair"):
+    if entry[0] == "abba":
+        return set(entry[1:3]) | set(entry[5:6])
+    if entry[0] == "pair":
         return set(entry[1:3])
     return {entry[0]}
 
@@ -667,6 +679,9 @@ def finish_cell(cell, slots, ports, kit, spans):
             if isinstance(slot, PairSlot):
                 slot.local = {net for net in slot.inputs
                               if sum(net in getattr(other, "nets", []) for other in row) == 1 and len(rows[net]) == 1}
+                # The outer side's strap runs over the inner run, so an inner side with a jog takes both to tracks.
+                if slot.inputs[0] not in slot.local:
+                    slot.local = set()
                 local |= slot.local
 
     # Stack the tracks by row and by pair, supplies at the edges
