@@ -136,4 +136,56 @@ The figures come from `signoff sim` of the holdcm (with its 10 samples), stabili
 
 The common-mode margin is lower than before, and stage 1 at slow has 0.8° to spare. Probes of stage 3 at tt at k code 0 and capacitor code 16 (plain ngspice, not committed) trace it to the loads' length: the same new CMFB gave 65.2° with the loads and the cmc diode at 0.13 µm and 48.9° at 0.26 µm. Doubling the loads' width at 0.26 µm gave 42.0°, and halving it 43.1°. A larger or smaller fast tail (8 or 4 diode units against 6) and larger sense capacitors did not raise the margin.
 
-Not run: the power, startup, response, eye and reset_pd benches, the crossings, and the extraction (the layout still draws the old netlist, so LVS of the op-amp and CMFB fails until it is redrawn).
+Not run: the power, startup, response, eye and reset_pd benches and the crossings. The extraction of this netlist is covered in the next section, since the layout was redrawn for it.
+
+## Drawn op-amp and CMFB
+
+`make layout` draws both cells with layout/draw.py from circuit/opamp.spice and circuit/cmfb.spice, so a changed size needs no edit of the script. Each cell has two rows of kit PCells, NMOS below and PMOS above, and a Metal4 channel between them. Every device jogs to its track on Metal3 (bottom row) or Metal5 (top row). The placement table at the top of the script names each row's devices from left to right.
+
+The op-amp is drawn about a common centre:
+
+- The input pair (xm1, xm2) is one 10-finger device with ABBA units of two fingers and a dummy finger at each end, so every input finger has a neighbour on the same diffusion. The dummies' gates, sources and drains are all on the tail, which LVS drops as shorted devices. A dummy gated by vss was kept by netgen as an extra device.
+- The input gates are contacted on the channel side. The two xm1 runs are joined on Metal2 over the xm2 run, and inp and inn are labelled on their runs without a track, since no other device uses them. The pair's sources and drains are strapped on the far side and leave around both ends of the active, so no source or drain wire crosses an input gate.
+- Every other transistor has its gate bar on the far side and its drain and source straps on the channel side.
+- Both Miller sections (xcp, xrzp, xrzn, xcn) sit side by side at the centre of the top row, above the input pair. Each half of the top row mirrors the other, with p and n exchanged, and so does the bottom row's matched part. The cmc diode xm3 has one finger at the middle of each xm4 half, common-centroid with the loads.
+- The channel tracks are ordered by row and by pair: nets of the bottom row only, then the shared nets, then nets of the top row only. x1p and x1n lie side by side at the channel's centre with head and foot beside them, and outp and outn are mirrored outside them.
+- The entry-sequence devices, the sink-feed switch and the ibo pull-downs are digital and unmatched, so they sit at the row ends.
+
+The CMFB has its pair on one diffusion too. Its two gate nets (cs and vcm) also reach xm11 and xm12, so each run jogs to a track.
+
+doc/plots/layout.png shows both cells as drawn at commit 82079ea (`make layout-plot`).
+
+Run `build/venv/bin/python3 layout/parasitics.py` after `signoff run signoff/orceq_opamp.toml` to print each p net's extracted wiring capacitance beside its n twin. A pair that differs by more than 10% is marked.
+
+### Results
+
+The before column is commit 5a87c8e (the old layout and netlist). The layout column is commit 8c9d4dd, the new layout of the same netlist (its fast run and loop row ran on the identical drawing of commit 9600d04). The merged column is commit 82079ea, the new layout of the netlist with the power-down entry sequence and the CMFB with gain. Every figure is from the extracted op-amp and CMFB of stages 2 and 3, with everything else from the schematic. They come from `signoff sim signoff/orceq.toml opamp_ol --corner tt|slow|fast --samples 0` and from the loop row of `signoff run signoff/orceq_opamp.toml` at each commit.
+
+| Figure (extracted op-amp and CMFB) | before | layout | merged |
+|---|---|---|---|
+| input capacitance, stage 3, tt / slow / fast | 55.5 / 53.2 / 59.0 fF | 47.4 / 45.2 / 50.7 fF | 46.9 / 44.6 / 50.5 fF |
+| input capacitance, stage 2, tt / slow / fast | 50.4 / 49.2 / 52.6 fF | 42.2 / 41.1 / 44.3 fF | 42.1 / 41.0 / 44.2 fF |
+| \|A\|·f at 200 MHz, lowest stage, tt / slow / fast | 2.71 / 2.13 / 3.69 GHz | 2.63 / 2.07 / 3.57 GHz | 2.83 / 2.20 / 3.90 GHz |
+| loop row, worst differential margin | 57.0° at tt | 59.7° at slow | 55.1° at tt |
+
+DRC, LVS and the gate-swap fault pass at each of the three commits. The op-amp grew from 179.5 × 52.7 µm to 198.2 × 57.1 µm, mostly for the entry-sequence devices, and the CMFB from 101.7 × 39.7 µm to 128.2 × 49.3 µm with its new devices.
+
+| Extracted wiring, p / n (fF) | before | merged |
+|---|---|---|
+| inp, inn, total | 9.72 / 8.59 | 1.86 / 1.45 |
+| inp, inn to tail | 4.77 / 4.01 | 0.41 / 0.23 |
+| inp, inn to vss | 2.55 / 2.17 | 0.85 / 0.70 |
+| inp to inn | 0.63 | 0.22 |
+| x1p, x1n, total | 78.43 / 70.40 | 72.87 / 71.50 |
+| x1p, x1n to vss | 20.47 / 6.46 | 4.95 / 4.88 |
+| x1p, x1n to their own output | 6.01 / 8.70 | 3.35 / 3.59 |
+| x1p to x1n | 3.08 | 14.79 |
+| outp, outn, total | 81.20 / 87.09 | 79.60 / 81.01 |
+| outp, outn to head | 36.03 / 29.71 | 22.58 / 21.87 |
+
+These are layout/parasitics.py on the extraction of `signoff run signoff/orceq_opamp.toml` at commits 5a87c8e and 82079ea. With x1p and x1n side by side, x1p lies beside foot (12.0 fF) and x1n beside head (17.1 fF). With the shared nets between the two x1 tracks (commit 727331c) the x1 totals were 75.7 and 67.2 fF, because most x1 jogs come from the top row and those of x1p then crossed every shared track.
+
+**Input capacitance 0.5 fF over its row at fast.** Stage 3 at fast reads 50.49 fF against 50 fF. Plain ngspice runs of the opamp_ol deck at fast, with the layout of commit 9600d04 (50.66 fF) and chosen capacitors deleted from the extraction, give what each part of the remaining input wiring costs: 0.60 fF for the input gates to x1p and x1n, 0.76 fF to vss, 0.31 fF to the tail and 0.44 fF to the other input. With no input wiring at all the same deck gives 48.6 fF. Most of what is left is the coupling between the gate fingers and the drain and source strips inside the kit's device, and the poly of the gate runs over field oxide, which the layout cannot shorten further. These runs were not committed. The row stays in signoff/pending.
+
+The CMFB's outp and outn wiring (2.57 and 5.96 fF) is not balanced, because its sense resistors and capacitors and xcz sit at the row ends. Not run: the stability, holdcm, power and eye benches on the new layout.
+
