@@ -35,7 +35,7 @@ xo6 ib6 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=
 xrv vdd vref vss rppd w=0.5u l=1000u b=0                                                   $ 0.6 to 1.2 uA, rppd for a small spread over the corners
 xmv vref vref vs vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u     $ input pair's L, near its current density
 xmt vs vref vss vss sg13_lv_nmos w=0.3u l=12u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ 0.15 V at slow
-xcv vref vss cap_cmim w=14u l=14u                                                         $ 0.3 pF, filters the generator and settles in 0.3 us
+xcv vref vss cap_cmim w=26u l=26u                                                         $ 1 pF, filters the generator and holds vref when the follower shuts
 
 * vcm buffer
 * A follower drives vcm while active. The stage-1 input resistors load vcm until
@@ -54,12 +54,14 @@ xbc by vcm cap_cmim w=18u l=18u                                                 
 xbl vcm vss cap_cmim w=30u l=30u                                                           $ 1.4 pF, second pole beyond 100 MHz
 
 * buffer off in power-down
+* The supply switches open first, while the gates still hold both output devices at
+* equal currents, so only the small head and foot nodes discharge into vcm.
 * The output devices sit on head and foot switches, because at fast the off
 * 20 um sink alone leaks 0.27 uA out of vcm, 41 mV across the generator.
 xbfs bfoot pdlb vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ 10 mV at 120 uA
 xbhs bhead pdl vdd vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u     $ 10 mV at 100 uA, more at start-up
-xbp1 by pdlb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbp2 ibb pdl vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbp1 by pdgb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbp2 ibb pdg vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sleeping drive
 * Always on. When active, the follower's far lower output resistance sets vcm and this
@@ -79,6 +81,8 @@ xdcr ramp vss cap_cmim w=14u l=14u                                              
 xdi1 rampb ramp vdd vss sg13g2_inv_1
 xdi2 pdl rampb vdd vss sg13g2_inv_1
 xdi3 pdlb pdl vdd vss sg13g2_inv_1
+xdg pdg pdl vdd vss sg13g2_dlygate4sd3_1                                                     $ gates the follower's outputs a few ns after its supplies open
+xdgi pdgb pdg vdd vss sg13g2_inv_1
 
 * wire loads
 cw1 vbp vss 20f

@@ -44,7 +44,7 @@ xrzn zn outn vss rppd w=2u l=2.5u b=0  $ nulling zero near p2
 * Above about 20 MHz their shared gate then follows the output common mode through
 * Cgd, which damps the common-mode loop; differential signals cancel on it.
 xrg ibf ibo vss rppd w=1u l=20u b=0  $ 5 kOhm, with the xm7 gates a 20 MHz corner
-xmfeed ib pdb ibf vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ opens the feed on pd, so xmramp alone sets the ramp
+xmfeed ib pdb ibf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u  $ opens the feed on pd; narrow, so its channel charge barely moves ib and ibo
 
 * power-down
 * The held outputs are the drains of the off output devices, and their leakage
@@ -61,20 +61,25 @@ xmpd1 ib pdl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 xmpd3 x1p pdlb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ holds the outputs off once the bias has decayed
 xmpd4 x1n pdlb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u  $ holds the outputs off once the bias has decayed
 xmpd5 ibo pdl vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ shuts the faded sinks as pdlb shuts the output PMOS
-xmramp ibo pd vss vss sg13_lv_nmos w=0.15u l=3u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ a few uA, so the sinks fade over tens of ns under the common-mode loop and stay off
+xmramp ibo vdd rampm vss sg13_lv_nmos w=0.15u l=3u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ a few uA, so the sinks fade over tens of ns under the common-mode loop and stay off
+xmrampsw rampm pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ switches xmramp, whose gate stays at vdd so no channel charge reaches ibo
 
 * entry sequence
-* pdl rises once the sinks have faded, and falls with pd. It closes the stage's hold
-* switches, clamps the op-amp and CMFB and opens their supply switches, so no current
-* is cut while it still flows.
-xmsense sense ibo vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ a sliver of the sinks' unit: off once they carry a few percent
-xmpull sense pdb vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ about 0.3 uA against xmsense, in power-down only
+* pdl rises once the sinks have faded below 1% of their current, and falls with pd.
+* It closes the stage's hold switches, clamps the op-amp and CMFB and opens their
+* supply switches, so no current is cut while it still flows. The threshold compares
+* a copy of the sinks with a copy of the bias diode, so it holds at every corner.
+xmsense sense ibo foot vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u  $ the bias diode's W/L, on the sinks' gate and source
+xmrefn refp ib foot vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ 0.94% of the diode's W/L: sense flips when the sinks carry under 1% of their current
+xmrefp refp refp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpull sense refp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ mirrors xmrefp 1:1, so the threshold is a ratio at every corner
+xmkeep sense pdlb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ holds pdl once ib and ibo are clamped
 xmi1n senseb sense vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmi1p senseb sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn1 pdx pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ pdx is pd and not senseb
-xmn2 pdx senseb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmn3 pdx pdb nmid vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn4 nmid senseb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnor1 pdx pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ pdx is pd and not senseb
+xmnor2 pdx senseb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmnor3 pdx pdb nmid vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnor4 nmid senseb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmi2n pdlb pdx vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ pdlb falls first, so the output PMOS shuts before the head opens
 xmi2p pdlb pdx vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmi3n pdl pdlb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives the head switch and the stage's holds

@@ -46,7 +46,7 @@ PLACEMENT = {
                 ("mirror", ("abba", "xm6p", "xm6n", 4, 1)),
                 ("mirror", ("abba", "xm4p", "xm4n", 1, 1, "xm3")),
                 ("mirror", "xm5n"), ("mirror", "xmpd4"), ("mirror", ("xmhead", 2, 1)),
-                "tap", "xmi1p", "xmn3", "xmn4", "xmi2p", "xmpull", "tap"],
+                "tap", "xmi1p", "xmnor3", "xmnor4", "xmi2p", "xmi3p", "xmrefp", "xmpull", "xmkeep", "tap"],
         "bottom": ["tap",
                    ("xmfoot", 2, 0),
                    ("abba", "xm7p", "xm7n", 11, 0),
@@ -56,7 +56,7 @@ PLACEMENT = {
                    ("mirror", ("abba", "xm7p", "xm7n", 11, 1)),
                    ("mirror", ("xmfoot", 2, 1)),
                    "xmlinkn", "xmfeed", "xrg", "tap",
-                   "xmramp", "xmpd5", "xmsense", "xmi1n", "xmn1", "xmn2", "xmi2n", "tap"],
+                   "xmramp", "xmrampsw", "xmpd5", "xmsense", "xmrefn", "xmi1n", "xmnor1", "xmnor2", "xmi2n", "xmi3n", "tap"],
     },
     "cmfb": {
         "top": ["xcsp", "xrsp", "tap",
