@@ -84,8 +84,12 @@ echo "follower_offset_mv = $&follower_offset_mv"
 {chr(10).join(report)}
 
 * power-down, codes held
+* A 1 TOhm shunt on every node lets gmin stepping find the power-down point in every
+* sample. Without it some samples end with "timestep too small" at the reference core,
+* whose clamps now follow the entry delay's inverter chain; it draws under 1 pA a node.
 alter vpd dc={supply}
 alter vpdb dc=0
+option rshunt=1e12
 op
 let held_dc_mv = 0
 {deviations}

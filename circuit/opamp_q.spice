@@ -84,7 +84,7 @@ xmsense sense ibo foot vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.
 xmrefn refp ib foot vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ 0.94% of the diode's W/L: sense flips when the sinks carry under 1% of their current
 xmrefp refp refp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmpull sense refp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ mirrors xmrefp 1:1, so the threshold is a ratio at every corner
-xmkeep sense pdlb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ holds pdl once ib and ibo are clamped
+xmkeep sense pdb vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ about 0.05 uA in power-down only: holds pdl once ib and ibo are clamped, and raises the threshold to about 1.3%
 xmi1n senseb sense vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmi1p senseb sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmnor1 pdx pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ pdx is pd and not senseb
