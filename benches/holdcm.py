@@ -23,7 +23,7 @@ vdd2 vdd2 0 {supply}
 vdd3 vdd3 0 {supply}
 vss vss 0 0
 vpd pd 0 0
-vpdb pdb 0 {supply}
+epdb pdb 0 vdd0 pd 1
 
 * reference and common mode
 xbias ib1 ib2 ib3 ib4 ib5 ib6 vcm pd pdb vdd0 vss bias
@@ -84,12 +84,9 @@ echo "follower_offset_mv = $&follower_offset_mv"
 {chr(10).join(report)}
 
 * power-down, codes held
-* A 1 TOhm shunt on every node lets gmin stepping find the power-down point in every
-* sample. Without it some samples end with "timestep too small" at the reference core,
-* whose clamps now follow the entry delay's inverter chain; it draws under 1 pA a node.
+* pdb follows pd through epdb. Altered as a second source, it left some samples without
+* a power-down point ("timestep too small" at the reference core).
 alter vpd dc={supply}
-alter vpdb dc=0
-option rshunt=1e12
 op
 let held_dc_mv = 0
 {deviations}

@@ -170,8 +170,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R38
      - At pd the output PMOS shut in under 0.5 ns while the sinks conduct for about 3 ns, so at fast the outputs fall from 784 mV to 380 to 480 mV within 2 ns, and the hold gates, closing on the same edge, spread the deficit over vcm and the reference.
      - fails held_cm, disturbs the reference in every sleep
-     - Not built yet. Entry becomes make-before-break: output devices off by their gates before the supply switches open, the vcm follower kept on until the held nodes have settled on it, then the sleeping drive. The held-CM row reads from the pd edge itself, with held_entry judged.
-     - open: power bench with held_cm from the pd edge and held_entry judged (signoff/pending, review_R38)
+     - Entry is in two steps on the rising pd edge only. On pd the output sinks fade under the common-mode loop, which keeps the output PMOS equal to them. Each op-amp raises pdl when a copy of its sinks carries under about 1% of a copy of its bias diode, and pdl shuts the output PMOS, clamps the sinks, closes the stage's holds and opens the supply switches. The follower's supplies open before its gates, 0.4 to 0.8 µs after pd. The kick at the pd edge fell from 77 to 13 mV at fast on a probe deck, but the follower's hand-over and the clamp at slow still miss (doc/notes/powerdown.md, commit 0567cbd).
+     - open: power bench with held_cm from the pd edge and held_entry judged, both unmet (signoff/pending, orceq:spec:held_cm, orceq:spec:held_entry, review_R38)
    * - R39
      - Bottom plates of disabled k branches and off segments keep the voltage that the supply ramp gave them and drain the held nodes through their off switches for the whole sleep, about 10 mV/µs at fast.
      - fails held_cm even after R38
@@ -180,8 +180,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R40
      - The sleeping nodes are tied to vref while the active common mode is vref plus the follower's and the CMFB's offsets, and the CMFB is one pair whose split follows the loads' demand.
      - fails held_dc and the ss, 1.08 V, 85 C crossing
-     - Not built yet. The sleeping drive equals the follower's own output, and the CMFB gets gain ahead of a cmc mirror at L ≥ 0.26 µm in one cell.
-     - open: holdcm bench with 10 samples and the crossing run (signoff/pending, review_R40)
+     - The CMFB has a mirror-loaded error amplifier that integrates into the cmc current, beside a fast pair, and the cmc diode sits in the op-amp with its loads at L = 0.26 µm, common-centroid (doc/notes/opamp.md). Stage offsets over 30 samples went from −19.8..+31.2 to −6.8..+3.7 mV on the schematic. The held nodes are driven by an always-on sleeping amplifier of about 6 µS from vref, whose offset is not the follower's by construction (+6.7 mV against −3.3 mV at fast), so held_dc is 13.5 mV nominal and 20.4 mV in sample 8 at fast (holdcm, commit 0567cbd; the tt samples reach 15.9 mV).
+     - open: holdcm bench with 10 samples and the crossing run (signoff/pending, held_dc_fast_samples, crossing_held_dc, review_R40)
    * - R41
      - The drawn op-amp is asymmetric where the extraction sees it, and its input route is the longest in the channel (59.0 fF of input capacitance at fast against 50 fF).
      - fails opamp_input_capacitance
@@ -240,8 +240,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R52
      - A held sample of the follower's output droops through a real sleep (about 230 mV in 1 ms at fast), and driving the held nodes from it directly drifts 84 mV within the bench's sleep.
      - the row would pass while a real sleep fails
-     - Not built yet. The sleeping drive is continuous, with an output conductance of about 6 µS against the net leakage at fast, inside the power-down budget, and the entry delays act on the rising pd edge only.
-     - open: held_cm, held_dc and power_down_current (signoff/pending, review_R52)
+     - The sleeping drive is continuous, 5.9 to 6.5 µS from slow to fast, and draws about 0.5 µA at fast. Every entry delay acts on the rising pd edge only, and wake-up starts at once.
+     - power_down_current met; held_cm and held_dc open (signoff/pending, review_R52)
    * - R53
      - The last decision, the next trial and cal_done fall on one edge, so pd rising within its setup window can finish with code[0] one LSB high.
      - reopens R14 at one LSB
