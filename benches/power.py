@@ -22,7 +22,7 @@ CLOCK_PERIODS = 80
 CLOCK_LEAD = 150e-9
 HELD_MATCH = 0.1
 RELTOL = 1e-3
-ENTRY_GRID = ((-10e-9, 30e-9, 0.5e-9), (30e-9, ENTRY, 2e-9))
+ENTRY_GRID = ((-10e-9, 30e-9, 0.5e-9), (30e-9, 200e-9, 2e-9), (200e-9, ENTRY, 5e-9))
 WAKE_GRID = ((-10e-9, 300e-9, 1e-9), (300e-9, WAKE_RECORD, 5e-9))
 
 HELD = {

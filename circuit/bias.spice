@@ -10,16 +10,22 @@ xm3 vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=
 xm4 vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 * Open xm2's drain in power-down: at ff and 85 C it leaks 0.2 uA with the full supply across it.
 xsw vbp pdlb nd vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ Ron about 1 kOhm, outside the gm loop
+xswa vbp pdb nd vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u       $ keeps the core closed while pd is low, whatever the delay chain shows
 
 * start-up
-xsu1 stx pdl vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.05p ad=0.05p ps=1u pd=1u              $ weak pull-up, about 0.3 uA
+* It needs no delay: the core sustains itself through the entry sequence.
+xsu1 stx pd vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.05p ad=0.05p ps=1u pd=1u              $ weak pull-up, about 0.3 uA
 xsu2 stx vbn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ wins once the core runs
 xsu3 vbp stx vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ kicks the PMOS gate low
-xsu4 stx pdl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsu4 stx pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * power-down clamps
-xpd1 vbp pdlb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpd2 vbn pdl vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Each clamp or switch on the delayed pdl is paired with one on pd itself, so that with pd
+* low the core and the follower never depend on the delay chain's state.
+xpd1 vbp pdlb vpc vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd1a vpc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ series with xpd1: no clamp while pd is low
+xpd2 vbn pdl vnc vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd2a vnc pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ series with xpd2: no clamp while pd is low
 
 * current outputs, 20 uA each
 xo1 ib1 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
@@ -59,9 +65,13 @@ xbl vcm vss cap_cmim w=30u l=30u                                                
 * The output devices sit on head and foot switches, because at fast the off
 * 20 um sink alone leaks 0.27 uA out of vcm, 41 mV across the generator.
 xbfs bfoot pdlb vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ 10 mV at 120 uA
+xbfsa bfoot pdb vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ parallel with xbfs: closed while pd is low
 xbhs bhead pdl vdd vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u     $ 10 mV at 100 uA, more at start-up
-xbp1 by pdgb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbp2 ibb pdg vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbhsa bhead pd vdd vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u     $ parallel with xbhs: closed while pd is low
+xbp1 by pdgb vbc vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbp1a vbc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbp2 ibb pdg vic vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbp2a vic pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sleeping drive
 * Always on. When active, the follower's far lower output resistance sets vcm and this
