@@ -53,7 +53,7 @@ The code is held through power-down, and only rst_n starts a new search. A pd pu
 
 ## Power-down and wake-up
 
-While pd is high the op-amps, the reference core and the vcm follower are off, and the clock stops at the clock gate on the clk pin. Hold switches tie every stage output and every series-capacitor node to vcm, which then comes from the micropower Vgs replica through a transmission gate. The op-amp output devices sit on head and foot switches that are joined in power-down, and strong pull-ups shut the output PMOS devices before the charge on their head node reaches the outputs. The code and cal_done are held.
+When pd rises, entry is make-before-break (doc/notes/powerdown.md). The output sinks of every op-amp fade over tens of ns while the common-mode loop keeps the output PMOS equal to them. Each op-amp then raises its own pdl, which shuts the output devices by their gates, closes the stage's hold switches onto vcm and opens the op-amp's and CMFB's supply switches. About 0.4 µs (fast) to 0.8 µs (slow) after pd, the vcm follower's supply switches open, then its gates shut, and the reference core stops. From then on an always-on sleeping amplifier of about 6 µS holds vcm, and with it every stage output and series-capacitor node, at vref plus its offset. The clock stops at the clock gate on the clk pin, and the code and cal_done are held. Every delay acts on the rising pd edge only.
 
 When pd falls the sequence is:
 1. The reference restarts within about 30 ns (31.3 ns worst, at slow, in the startup bench of the CI run at commit 57cac65, schematic).
@@ -64,7 +64,22 @@ The wake-up row asks for the output within 1% of its final value 500 ns after pd
 
 The power-down current of the analog part is simulated with the clock running (power bench). The calibration logic's leakage is an estimate from the power report of the stock OpenROAD flow (Liberty leakage of the placed cells): 115 nW at the library's slow corner (1.08 V, 125 C) and 65 nW at its fast corner (1.32 V, −40 C), that is about 0.11 µA and 0.05 µA (leakage_slow_nw and leakage_fast_nw of the flow bench in the CI run at commit 57cac65). The Liberty files have no corner at 85 C, so this figure is not part of the simulated power-down current and adds to it.
 
-The held common mode is allowed 20 mV from the active one, a limit derived from the wake-up row. A common-mode error on the series-capacitor nodes decays with RT·C after pd falls, which is 40 ns in stage 1. Mismatch converts a few percent of it into a differential error, and 10% of 20 mV is 2 mV, which stays inside the 1% band (2.5 mV) that the wake-up row uses for a 0.25 V input. A larger error would add its own decay to the wake-up time. Settled, the held nodes meet the limit at every corner (held_dc_nominal below). Through a sleep they do not yet meet it at slow and fast: the held common mode falls by 46 to 49 mV within 50 ns of pd rising at fast and returns only through the Vgs replica, whose output resistance is about 170 kOhm, over tens of microseconds (power bench at commit 7dc9576). Wake-up still meets its row after every sleep tried. Both held rows stand in signoff/pending.
+The held common mode is allowed 20 mV from the active one, a limit derived from the wake-up row. A common-mode error on the series-capacitor nodes decays with RT·C after pd falls, which is 40 ns in stage 1. Mismatch converts a few percent of it into a differential error, and 10% of 20 mV is 2 mV, which stays inside the 1% band (2.5 mV) that the wake-up row uses for a 0.25 V input. A larger error would add its own decay to the wake-up time.
+
+The power bench reads the held common mode from the pd edge itself, in steps of at most 0.5 ns for the first 30 ns. Settled, the held nodes meet the limit at every corner (held_dc_nominal below). Through the entry sequence they do not yet meet it, and held_cm and held_entry stand in signoff/pending. The table gives the sleeps that the power bench ran in the CI run at commit 5014358 (extracted op-amp and CMFB).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| held_cm over the 30 µs sleep from the pd edge, worst node (mV) | 54.2 (out1) | 73.7 (out1) | 43.4 (out1) |
+| held common mode of the series-capacitor nodes, worst (mV) | 17.3 | 21.6 | 18.4 |
+| time of the worst deviation after pd (µs) | 0.056 | 0.006 | 0.098 |
+| first sleep after calibration, ended there: held state at the wake (mV) | 53.8 | 74.4 | 43.2 |
+| wake-up after that first sleep (ns) | 140.4 | 23.9 | 138.6 |
+| wake-up after the 30 µs sleep (ns) | 200.8 | 207.9 | 193.3 |
+| wake-up of the equalizer alone after a 20 ns sleep (ns) | 14.1 | 40.8 | 11.0 |
+| power-down current with the clock running (µA) | 1.48 | 1.07 | 4.34 |
+
+Wake-up meets its row after every sleep tried.
 
 ![Wake-up at tt after a 30 µs sleep](plots/wake.png)
 
@@ -77,47 +92,48 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitor
 
 The rows are those of signoff/orceq.toml and its locked limits, and the table is written by tools/datasheet.py from the values of one sign-off run.
 
-<!-- generated by tools/datasheet.py from the values of `signoff run signoff/orceq.toml` at commit 7d61ba9; edit the generator, not the table -->
-Figures from `signoff run signoff/orceq.toml` in the CI run at commit 7d61ba9.
+<!-- generated by tools/datasheet.py from the values of `signoff run signoff/orceq.toml` at commit 5014358; edit the generator, not the table -->
+Figures from `signoff run signoff/orceq.toml` in the CI run at commit 5014358.
 
 | Row | Condition | Limit | tt | slow | fast | Other runs, worst | View | Bench |
 |---|---|---|---|---|---|---|---|---|
-| eye_typical | inner PAM5 eye over 200 PRBS symbols after 100 m of CAT5, calibrated code, share of the mean level spacing | ≥ 30 % | 80.89 |  |  |  | extracted opamp, cmfb | eye |
-| eye | inner PAM5 eye over 200 PRBS symbols after 100 m of CAT5, calibrated code, share of the mean level spacing | ≥ 30 % | 80.89 | 79.16 | 79.77 |  | extracted opamp, cmfb | eye |
-| flatness | cable times equalizer, largest deviation from its mean, 1 to 62.5 MHz | ≤ 1.5 dB | 0.438 |  |  |  | extracted opamp, cmfb | response |
-| boost_stage1 | stage 1 at its highest k code, loaded by stage 2 | ≥ 9 dB | 9.645 | 9.705 | 9.625 |  | extracted opamp, cmfb | response |
-| boost_stage2 | stage 2 at its highest k code, loaded by stage 3 | ≥ 9 dB | 11.31 | 11.22 | 11.38 |  | extracted opamp, cmfb | response |
-| boost_stage3 | stage 3 at its highest k code, loaded as at the ADC | ≥ 9 dB | 9.455 | 9.305 | 9.555 |  | extracted opamp, cmfb | response |
-| phase_margin | differential loop of each stage at every k code | ≥ 45 deg | 57.02 | 57.08 | 58.95 |  | extracted opamp, cmfb | stability |
-| cm_phase_margin | common-mode feedback loop of each stage | ≥ 45 deg | 52.08 | 54.51 | 49 |  | extracted opamp, cmfb | stability |
+| eye_typical | inner PAM5 eye over 200 PRBS symbols after 100 m of CAT5, calibrated code, share of the mean level spacing | ≥ 30 % | 79.22 |  |  |  | extracted opamp, cmfb | eye |
+| eye | inner PAM5 eye over 200 PRBS symbols after 100 m of CAT5, calibrated code, share of the mean level spacing | ≥ 30 % | 79.22 | 77.13 | 78.43 |  | extracted opamp, cmfb | eye |
+| flatness | cable times equalizer, largest deviation from its mean, 1 to 62.5 MHz | ≤ 1.5 dB | 0.654 |  |  |  | extracted opamp, cmfb | response |
+| boost_stage1 | stage 1 at its highest k code, loaded by stage 2 | ≥ 9 dB | 10.11 | 10.19 | 10.04 |  | extracted opamp, cmfb | response |
+| boost_stage2 | stage 2 at its highest k code, loaded by stage 3 | ≥ 9 dB | 11.71 | 11.62 | 11.75 |  | extracted opamp, cmfb | response |
+| boost_stage3 | stage 3 at its highest k code, loaded as at the ADC | ≥ 9 dB | 9.736 | 9.585 | 9.811 |  | extracted opamp, cmfb | response |
+| phase_margin | differential loop of each stage at every k code | ≥ 45 deg | 55.2 | 55.09 | 57.25 |  | extracted opamp, cmfb | stability |
+| cm_phase_margin | common-mode feedback loop of each stage | ≥ 45 deg | 46.92 | 48.47 | **44.84** |  | extracted opamp, cmfb | stability |
 | wp1_stage1 | boost pole of stage 1 against its target, after calibration | -5 to 5 % | -1.056 | 1.128 | -0.443 |  | schematic | trim |
 | wp1_stage2 | boost pole of stage 2 against its target, after calibration | -5 to 5 % | -1.013 | 1.262 | -0.223 |  | schematic | trim |
 | wp1_stage3 | boost pole of stage 3 against its target, after calibration | -5 to 5 % | -1.206 | 1.147 | 0.342 |  | schematic | trim |
-| wp1_mismatch_stage1 | stage 1 boost pole after calibration, fixed-seed mismatch | -5 to 5 % |  |  |  | 1.505 (tt sample 9) | schematic | trim |
-| wp1_mismatch_stage2 | stage 2 boost pole after calibration, fixed-seed mismatch | -5 to 5 % |  |  |  | 1.665 (tt sample 5) | schematic | trim |
-| wp1_mismatch_stage3 | stage 3 boost pole after calibration, fixed-seed mismatch | -5 to 5 % |  |  |  | -1.741 (tt sample 6) | schematic | trim |
-| wake_up | power-down release to within 1% of the final output, 0.25 V differential DC input, code held | ≤ 500 ns | 200.9 | 211.7 | 191.3 |  | extracted opamp, cmfb | power |
-| power_down_current | supply current in power-down with the clock running | ≤ 5 uA | 0.9733 | 0.6463 | 3.439 |  | extracted opamp, cmfb | power |
-| active_power | whole macro after calibration | ≤ 20 mW | 7.769 |  |  |  | extracted opamp, cmfb | power |
-| bias_startup | self-biased reference within 2% of its final current after a slow supply ramp and after power-down release | ≤ 300 ns | 19.02 | 31.28 | 12.44 |  | schematic | startup |
-| model_agreement | Verilog-A model against transistors, three-stage gain at 62.5 MHz | ≤ 1 dB | 0.351 | 0.295 | 0.35 |  | model against extracted opamp, cmfb | model |
-| hd3 (stretch) | 0.5 Vppd sine at 10 MHz at the input | ≤ -45 dBc | -54.07 | -47.79 | -56.19 |  | extracted opamp, cmfb | linearity |
+| wp1_mismatch_stage1 | stage 1 boost pole after calibration, fixed-seed mismatch | -5 to 5 % |  |  |  | 1.505 (tt sample 1) | schematic | trim |
+| wp1_mismatch_stage2 | stage 2 boost pole after calibration, fixed-seed mismatch | -5 to 5 % |  |  |  | 1.763 (tt sample 7) | schematic | trim |
+| wp1_mismatch_stage3 | stage 3 boost pole after calibration, fixed-seed mismatch | -5 to 5 % |  |  |  | -1.872 (tt sample 9) | schematic | trim |
+| wake_up | power-down release to within 1% of the final output, 0.25 V differential DC input, code held | ≤ 500 ns | 200.8 | 207.9 | 193.3 |  | extracted opamp, cmfb | power |
+| power_down_current | supply current in power-down with the clock running | ≤ 5 uA | 1.484 | 1.067 | 4.342 |  | extracted opamp, cmfb | power |
+| active_power | whole macro after calibration | ≤ 20 mW | 7.844 |  |  |  | extracted opamp, cmfb | power |
+| bias_startup | self-biased reference within 2% of its final current after a slow supply ramp and after power-down release | ≤ 300 ns | 18.79 | 31.15 | 13.6 |  | schematic | startup |
+| model_agreement | Verilog-A model against transistors, three-stage gain at 62.5 MHz | ≤ 1 dB | 0.186 | 0.135 | 0.216 |  | model against extracted opamp, cmfb | model |
+| hd3 (stretch) | 0.5 Vppd sine at 10 MHz at the input | ≤ -45 dBc | -57.89 | -48.84 | -62.37 |  | extracted opamp, cmfb | linearity |
 | logic_bench | self-checking SAR bench around the replica model | ≤ 0 | 0 |  |  |  | RTL and gate level | logic |
 | logic_reset | outputs that are unknown after reset | ≤ 0 | 0 |  |  |  | RTL and gate level | logic |
 | flow_violations | routing and DRC violations after the stock OpenROAD flow | ≤ 0 | 0 |  |  |  | routed logic | flow |
-| setup_slack_slow | worst setup slack at the kit's slow corner with a 5% derate | ≥ 0 ns | 2.836 |  |  |  | routed logic | flow |
-| hold_slack_slow | worst hold slack at the kit's slow corner with a 5% derate | ≥ 0 ns | 0.437 |  |  |  | routed logic | flow |
-| setup_slack_fast | worst setup slack at the kit's fast corner with a 5% derate | ≥ 0 ns | 3.316 |  |  |  | routed logic | flow |
-| hold_slack_fast | worst hold slack at the kit's fast corner with a 5% derate | ≥ 0 ns | 0.183 |  |  |  | routed logic | flow |
-| held_cm | held against active common mode of the stage outputs and series-capacitor nodes, largest deviation from 20 ns after pd rises to the end of a 30 us sleep | ≤ 20 mV | 11.46 | **23.83** | **68.65** |  | extracted opamp, cmfb | power |
-| held_dc | settled held against active common mode of every stage output and series-capacitor node, DC operating points with the codes tied, fixed-seed mismatch | ≤ 20 mV |  |  |  | **23.07** (tt sample 8) | extracted opamp, cmfb | holdcm |
-| held_dc_nominal | settled held against active common mode, DC operating points with the codes tied | ≤ 20 mV | 0.9541 | 9.898 | 10.5 |  | extracted opamp, cmfb | holdcm |
-| working_tails | Vds of every op-amp and CMFB tail in the active operating point | ≥ 100 mV | 217 | 153.6 | 301.1 |  | extracted opamp, cmfb | holdcm |
-| stage1_current | stage-1 supply current in the active operating point, 0.49 to 1.06 mA as designed | 0.3 to 1.5 mA | 0.6798 | 0.4903 | 1.059 |  | extracted opamp, cmfb | holdcm |
-| stage2_current | stage-2 supply current in the active operating point, 2.0 to 4.3 mA as designed | 1.2 to 6 mA | 2.738 | 1.977 | 4.256 |  | extracted opamp, cmfb | holdcm |
-| stage3_current | stage-3 supply current in the active operating point, 2.0 to 4.3 mA as designed | 1.2 to 6 mA | 2.738 | 1.977 | 4.256 |  | extracted opamp, cmfb | holdcm |
+| setup_slack_slow | worst setup slack at the kit's slow corner with a 5% derate | ≥ 0 ns | 2.806 |  |  |  | routed logic | flow |
+| hold_slack_slow | worst hold slack at the kit's slow corner with a 5% derate | ≥ 0 ns | 0.419 |  |  |  | routed logic | flow |
+| setup_slack_fast | worst setup slack at the kit's fast corner with a 5% derate | ≥ 0 ns | 3.306 |  |  |  | routed logic | flow |
+| hold_slack_fast | worst hold slack at the kit's fast corner with a 5% derate | ≥ 0 ns | 0.177 |  |  |  | routed logic | flow |
+| held_cm | held against active common mode of the stage outputs and series-capacitor nodes, largest deviation from the pd edge to the end of a 30 us sleep, 0.5 ns steps for the first 30 ns | ≤ 20 mV | **54.17** | **73.67** | **43.44** |  | extracted opamp, cmfb | power |
+| held_entry | held against active common mode of the stage outputs and series-capacitor nodes over the entry sequence, the first 1.5 us from the pd edge, in steps of at most 0.5 ns for the first 30 ns, 2 ns to 200 ns and 5 ns after | ≤ 20 mV | **54.17** | **73.67** | **43.44** |  | extracted opamp, cmfb | power |
+| held_dc | settled held against active common mode of every stage output and series-capacitor node, DC operating points with the codes tied, fixed-seed mismatch | ≤ 20 mV |  |  |  | 18.44 (tt sample 5) | extracted opamp, cmfb | holdcm |
+| held_dc_nominal | settled held against active common mode, DC operating points with the codes tied | ≤ 20 mV | 8.083 | 2.294 | 12.52 |  | extracted opamp, cmfb | holdcm |
+| working_tails | Vds of every op-amp and CMFB tail in the active operating point | ≥ 100 mV | 213.3 | 156.6 | 294.3 |  | extracted opamp, cmfb | holdcm |
+| stage1_current | stage-1 supply current in the active operating point, 0.49 to 1.06 mA as designed | 0.3 to 1.5 mA | 0.69 | 0.4956 | 1.069 |  | extracted opamp, cmfb | holdcm |
+| stage2_current | stage-2 supply current in the active operating point, 2.0 to 4.3 mA as designed | 1.2 to 6 mA | 2.766 | 1.989 | 4.278 |  | extracted opamp, cmfb | holdcm |
+| stage3_current | stage-3 supply current in the active operating point, 2.0 to 4.3 mA as designed | 1.2 to 6 mA | 2.766 | 1.989 | 4.278 |  | extracted opamp, cmfb | holdcm |
 | trim_code | calibrated capacitor code off both ends of the 5-bit range | 1 to 30 | 12 | 4 | 21 |  | schematic | trim |
-| trim_code_mismatch | calibrated capacitor code off both ends of its range, fixed-seed mismatch | 1 to 30 |  |  |  | 11 (tt sample 4) | schematic | trim |
+| trim_code_mismatch | calibrated capacitor code off both ends of its range, fixed-seed mismatch | 1 to 30 |  |  |  | 11 (tt sample 1) | schematic | trim |
 | trim_code_rc_spread | calibrated code with rppd's sheet resistance scaled by 0.7 and 1.3 (SIGNOFF_RCSCALE in the trim bench) | 1 to 30 |  |  |  | 29 (tt rcscale=0.7) | schematic | trim |
 | wp1_rc_spread_stage1 | stage 1 boost pole after calibration, every k code, rppd's sheet resistance scaled by 0.7 and 1.3 | -5 to 5 |  |  |  | 0.4 (tt rcscale=0.7) | schematic | trim |
 | wp1_rc_spread_stage2 | stage 2 boost pole after calibration, every k code, rppd's sheet resistance scaled by 0.7 and 1.3 | -5 to 5 |  |  |  | 0.654 (tt rcscale=0.7) | schematic | trim |
@@ -128,12 +144,12 @@ Figures from `signoff run signoff/orceq.toml` in the CI run at commit 7d61ba9.
 | reset_pd_done_in_pd | cal_done anywhere from rst_n released with pd high until pd falls 300 ns later, clock running | ≤ 0 | 0 | 0 | 0 |  | schematic | reset_pd |
 | reset_pd_done | cal_done at the end of the search that starts 40 clocks after pd falls, rst_n released under pd | ≥ 1 | 1 | 1 | 1 |  | schematic | reset_pd |
 | reset_pd_code | code after a reset released under pd against the code of a power-on calibration at the same corner | ≤ 1 LSB | 0 | 0 | 0 |  | schematic | reset_pd |
-| closed_loop_pole | closed-loop pole wt/NG over 2*wp1 of each stage (4, 90, 120 MHz) at every k code, capacitor codes 16, 0 and 31 | ≥ 1 ratio | 1.337 | 1.057 | 1.811 |  | extracted opamp, cmfb | stability |
-| follower_phase_margin | vcm follower's two-stage Miller loop opened at its feedback gate by double injection, loaded by the equalizer's CMFB references, hold switches and the stage-1 input termination | ≥ 45 deg | 51.17 | 57.1 | 49.58 |  | extracted opamp, cmfb | follower |
-| opamp_gbw | size-1 op-amp, |A|*f at 200 MHz in the stage-2 and stage-3 networks with their loads, k code 0, capacitor code 16 | ≥ 2 GHz | 2.71 | 2.132 | 3.689 |  | extracted opamp, cmfb | opamp_ol |
-| opamp_dc_gain | open-loop DC gain of each stage's op-amp with the stage's network and load | ≥ 30 dB | 36.84 | 38.17 | 36.3 |  | extracted opamp, cmfb | opamp_ol |
-| opamp_input_capacitance | each stage's op-amp input capacitance per side at 500 MHz, loop closed | 0 to 50 fF | **55.54** | **53.23** | **59.03** |  | extracted opamp, cmfb | opamp_ol |
-| tail_saturation | Vds - Vdsat of the op-amp and CMFB tails of every stage | ≥ 0 mV | 60.71 | 21.83 | 98.98 |  | extracted opamp, cmfb | opamp_ol |
+| closed_loop_pole | closed-loop pole wt/NG over 2*wp1 of each stage (4, 90, 120 MHz) at every k code, capacitor codes 16, 0 and 31 | ≥ 1 ratio | 1.397 | 1.085 | 1.919 |  | extracted opamp, cmfb | stability |
+| follower_phase_margin | vcm follower's two-stage Miller loop opened at its feedback gate by double injection, loaded by the equalizer's CMFB references, hold switches and the stage-1 input termination | ≥ 45 deg | 50.66 | 55.4 | 48.76 |  | extracted opamp, cmfb | follower |
+| opamp_gbw | size-1 op-amp, |A|*f at 200 MHz in the stage-2 and stage-3 networks with their loads, k code 0, capacitor code 16 | ≥ 2 GHz | 2.846 | 2.203 | 3.922 |  | extracted opamp, cmfb | opamp_ol |
+| opamp_dc_gain | open-loop DC gain of each stage's op-amp with the stage's network and load | ≥ 30 dB | 42.95 | 46.33 | 41.22 |  | extracted opamp, cmfb | opamp_ol |
+| opamp_input_capacitance | each stage's op-amp input capacitance per side at 500 MHz, loop closed | 0 to 50 fF | 46.96 | 44.55 | **50.51** |  | extracted opamp, cmfb | opamp_ol |
+| tail_saturation | Vds - Vdsat of the op-amp and CMFB tails of every stage | ≥ 0 mV | 57.47 | 23.25 | 92.54 |  | extracted opamp, cmfb | opamp_ol |
 | comparator_offset | input offset magnitude with the calibrator's unequal input loads, mid-point of rising and falling 0.1 mV staircases | ≤ 2 mV | 0.4 | 0.3 | 0.55 |  | schematic | comparator |
 <!-- end of generated table -->
 
