@@ -45,4 +45,4 @@ Attempt 4f removed the kick at the pd edge itself (13 mV in the first 20 ns at f
 
 ## Figures of the sign-off run
 
-In the CI run at commit 5014358 (power bench, op-amp and CMFB extracted, everything else schematic) the held common mode misses at every corner, and its worst lies within 100 ns of pd, at the clamp of step 2: 54.2 mV at tt, 73.7 mV at slow and 43.4 mV at fast, all on stage 1's output. Before this issue the bench read from 20 ns after pd and gave 11.5, 23.8 and 68.6 mV, so tt, which met, now misses. Held against its DC level the macro meets the row at every corner (held_dc_nominal 8.2 mV at tt in that run) and over the ten tt samples, and misses by 0.4 mV in one of ten samples at fast outside CI. The power-down current at fast is 4.34 µA against 5 µA, wake-up is 193 to 208 ns after the 30 µs sleep, and code and cal_done read the same after every wake.
+In the CI run at commit 5014358 (power bench, op-amp and CMFB extracted, everything else schematic) the held common mode misses at every corner, and its worst lies within 100 ns of pd, at the clamp of step 2: 54.2 mV at tt, 73.7 mV at slow and 43.4 mV at fast, all on stage 1's output. Before this issue the bench read from 20 ns after pd and gave 11.5, 23.8 and 68.6 mV, so tt, which met, now misses. Held against its DC level the macro meets the row at every corner (held_dc_nominal 8.1, 2.3 and 12.5 mV at tt, slow and fast in that run) and over the ten tt samples, and misses by 0.4 mV in one of ten samples at fast outside CI. The power-down current at fast is 4.34 µA against 5 µA, wake-up is 193 to 208 ns after the 30 µs sleep, and code and cal_done read the same after every wake.

@@ -82,3 +82,7 @@ The shares below are the budget of the 150 CPU-minutes, with the count of runs t
 | build and tests | | 2 |
 | margin | | 10 |
 | total | | 150 |
+
+## After the power-down issue
+
+`bash .ci/run` in a fresh clone of commit 5014358, run the same way, exited 0 in 30.7 minutes of wall time with 184.7 CPU-minutes of user time, over the 150 that this note sets. Minutes by bench, from each run folder's first and last file (eye, linearity and the loop bench of the op-amp configuration were not read this way): stability 44.8, power 30.1, holdcm 13.7, model 10.6, trim 6.9, response 5.8, opamp_ol 4.0, flow 3.1, trim_drift 2.8, follower 2.8, reset_pd 2.7, logic 1.8, the logic and capacitor faults 1.6 and 1.5. The stability bench runs the same 41 operating points and AC sweeps as before, each about four times slower on the new extracted op-amp and CMFB; the power bench gained the entry grid from the pd edge; holdcm gained a second sample set's worth of time in its power-down points. No cut has been made yet, and the miss stands in signoff/pending as ci_cpu_budget.
