@@ -185,8 +185,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R41
      - The drawn op-amp is asymmetric where the extraction sees it, and its input route is the longest in the channel (59.0 fF of input capacitance at fast against 50 fF).
      - fails opamp_input_capacitance
-     - Not built yet. Tracks ordered by row and pair with inp and inn next to the input row, straps on the channel side, Miller pairs at the centre, dummies on the pair's diffusion, p and n parasitics printed side by side.
-     - open: opamp_ol bench on the extraction and the loop row (signoff/pending, orceq:spec:opamp_input_capacitance and review_R41)
+     - Tracks ordered by row and by pair with x1p and x1n side by side at the centre, straps on the channel side (the input pair's led round its ends), both Miller sections at the centre, the input pair with its dummies on one diffusion, and layout/parasitics.py printing the p and n wiring side by side. Input wiring fell from 9.7 and 8.6 fF to 1.9 and 1.5 fF, and the input capacitance at fast from 59.0 to 50.5 fF (CI run at commit 5014358), still 0.5 fF over; the rest is the kit device's own gate coupling (doc/notes/opamp.md).
+     - opamp_ol bench on the extraction (50.51 fF, open in signoff/pending, orceq:spec:opamp_input_capacitance and review_R41); loop row 54.9° worst (orceq_opamp configuration, SIGNOFF PASS in the same CI run)
    * - R42
      - The comparator decides 6.5 to 6.9 ns after the strobe's clock edge at ss and 1.08 V, and the logic samples cmp at the next edge, which leaves 0.08 ns at 0 C and about −0.3 ns at 85 C.
      - no margin in the calibration's timing loop at slow
