@@ -60,8 +60,8 @@ xmfoot foot pdlb vss vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=6.8p as=10.2p pd=41.
 xmlinkn head pdl foot vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ carries only leakage
 xmlinkp foot pdlb head vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ carries only leakage
 xmpd1 ib pdl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmpd3 x1p pdlb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ holds the outputs off once the bias has decayed
-xmpd4 x1n pdlb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ holds the outputs off once the bias has decayed
+xmpd3 x1p pdlb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ shuts the output PMOS once the sinks have faded
+xmpd4 x1n pdlb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ shuts the output PMOS once the sinks have faded
 xmpd5 ibo pdl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shuts the faded sinks as pdlb shuts the output PMOS
 xmramp ibo vdd rampm vss sg13_lv_nmos w=0.15u l=12u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ a few uA, so the sinks fade over tens of ns under the common-mode loop and stay off
 xmrampsw rampm pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.05p as=0.05p pd=1u ps=1u  $ switches xmramp, whose gate stays at vdd so no channel charge reaches ibo
