@@ -84,10 +84,10 @@ xs3 sx sx vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u    
 xs4 vcm sx vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * entry delay
-* pdl rises at three times the stages' delay, once they have shut, and falls with it.
+* pdl rises 0.4 to 0.8 us after pd, after every op-amp has raised its own, and falls with it.
 xdch ramp pdb vdd vdd sg13_lv_pmos w=0.15u l=16u as=0.05p ad=0.05p ps=1u pd=1u               $ about 0.15 uA into xdcr
 xddis ramp pdb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ clears the ramp at once on wake
-xdcr ramp vss cap_cmim w=14u l=14u                                                             $ 0.3 pF, three times the stages' delay
+xdcr ramp vss cap_cmim w=14u l=14u                                                             $ 0.3 pF, 0.4 us at fast
 xdi1 rampb ramp vdd vss sg13g2_inv_1
 xdi2 pdl rampb vdd vss sg13g2_inv_1
 xdi3 pdlb pdl vdd vss sg13g2_inv_1

@@ -7,7 +7,7 @@ In power-down the stage outputs and the series-capacitor nodes are held at their
 | Step | Signal | What happens |
 |---|---|---|
 | 1 | pd rises | Each op-amp opens the feed of its output sinks' gate (xmfeed), and a weak switched pull-down (xmramp) lets ibo fall over tens of ns. The common-mode loop keeps the output PMOS current equal to the fading sink current, so the outputs stay at the active level. The CMFB, the reference and the vcm follower keep running. |
-| 2 | op-amp's pdl | A copy of the sinks (xmsense, the bias diode's W/L on ibo) is compared with a copy of the bias diode at 0.94% of its W/L (xmrefn, mirrored by xmrefp and xmpull). When the sinks carry less than about 1% of their current, pdl rises and a keeper holds it. pdlb falls first and pulls x1 to vdd, then pdl clamps ibo, closes the stage's hold switches and opens the supply switches of the op-amp and CMFB. |
+| 2 | op-amp's pdl | A copy of the sinks (xmsense, the bias diode's W/L on ibo) is compared with a copy of the bias diode at 0.94% of its W/L (xmrefn, mirrored by xmrefp and xmpull), plus a weak pull-up that is on in power-down only (xmkeep, about 0.05 uA). When the sinks carry less than about 1.3% of their current, pdl rises. Once ib and ibo are clamped, xmkeep alone holds the sense node high, so the power-down state is defined at DC. pdlb falls first and pulls x1 to vdd, then pdl clamps ibo, closes the stage's hold switches and opens the supply switches of the op-amp and CMFB. |
 | 3 | bias pdl, 0.4 to 0.8 us after pd | An RC delay in the reference cell opens the follower's head and foot switches, then gates its output devices a few ns later, and shuts the reference core. The sleeping drive is now alone on vcm. |
 
 Every step acts on the rising pd edge only. When pd falls, pdl of every op-amp falls through its NOR gate at once, the RC delay is cleared by a 1 um NMOS, and the reference, the follower and the op-amps start together as before. A pd pulse shorter than the sequence ends in a plain wake, because nothing has been clamped yet.
@@ -27,6 +27,13 @@ A sleep probe of the drive alone (reference cell with pd high, a current source 
 | fast | +6.7 mV | 6.3 uS | 2.35 uA |
 
 The follower sits 3.3 mV below vref at fast (holdcm bench). The held level therefore differs from the active one by the two systematic offsets, the held nodes' leakage divided by the drive's conductance, and the mismatch of both pairs. It is not equal by construction. Keeping the follower itself on at a sleeping bias was not taken, because with its 0.5 pF Miller capacitor and 34 pF of load it needs the first stage starved to under 1% of the output stage's current to stay stable.
+
+## Failures met
+
+- Hold switches closed on pd itself tie the driven outputs to vcm, and the unequal halves of each switch turn the outputs' differential drive into a current into vcm (86 mV in 10 ns at slow). The holds now close on pdl.
+- A long pull-down (xmramp) switched at its gate dumps its channel charge on ibo. 2 mV there moves the 1.2 mA sinks enough to kick the outputs by 77 mV in the first nanosecond at fast. Its gate now stays at vdd and a minimum switch at its source turns it on.
+- A threshold set by a weak PMOS against the sink copy fired at 10% of the sink current at slow and at under 1% at fast, because one side is in strong and the other in weak inversion. The threshold is now a ratio of two copies of the same diode.
+- With the reference's clamps and the follower's switches driven only by the delay chain, operating points with pd low failed in the response bench at slow and with pd high in some holdcm samples ("timestep too small" at the reference core). Every such switch is now paired with one on pd itself, and the start-up circuit stays on pd.
 
 ## Attempts
 
