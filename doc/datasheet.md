@@ -16,7 +16,7 @@ The shunt branch is built from three binary-weighted unit branches with the same
 
 For 100 m of CAT5 use k codes 2, 7 and 2 in stages 1, 2 and 3.
 
-A constant-gm reference on rppd biases every op-amp, so the op-amp bandwidth tracks the resistors. A follower drives vcm from an NMOS Vgs replica while the macro is active. The same replica stays on in power-down and holds the stage outputs and the series-capacitor nodes at the active common mode.
+A constant-gm reference on rppd biases every op-amp, so the op-amp bandwidth tracks the resistors. A follower drives vcm from an NMOS Vgs replica while the macro is active. The same replica stays on in power-down and holds the stage outputs and the series-capacitor nodes near the active common mode, though not yet within the 20 mV of the held_cm row (see Power-down and wake-up).
 
 ## Calibration
 
