@@ -92,7 +92,7 @@ Figures from `signoff run signoff/orceq.toml` in the CI run at commit 5014358.
 
 The drawn block has its own configuration, signoff/orceq_opamp.toml: DRC clean and LVS matched for opamp (179.5 × 52.7 µm) and cmfb (101.7 × 39.7 µm), and the loop row, stages 2 and 3 closed around the extraction at every k code and capacitor codes 0, 16 and 31, met at the three corners with 57.0° worst at tt (`signoff run signoff/orceq_opamp.toml` in the CI runs at commits 57cac65 and 7d61ba9, SIGNOFF PASS).
 
-Four rows are not met and stand in signoff/pending: the held common mode over a sleep, the settled held common mode under mismatch, the phase margin of the common-mode loop at fast (44.84°), and the input capacitance of the extracted op-amp. Outside CI, the settled held common mode also misses at the ss, 1.08 V, 85 C crossing (37.0 mV, doc/notes/crossings.md).
+Four rows are not met and stand in signoff/pending: the held common mode over a sleep, the settled held common mode under mismatch, the phase margin of the common-mode loop at fast (44.84°), and the input capacitance of the extracted op-amp. The 44.84° is the stability bench's, on the extracted op-amp and CMFB, in the CI run at commit 5014358. Outside CI, the settled held common mode also misses at the ss, 1.08 V, 85 C crossing (37.0 mV, doc/notes/crossings.md).
 
 ![Drawn op-amp (top) and CMFB (bottom)](doc/plots/layout.png)
 
